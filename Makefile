@@ -1,0 +1,37 @@
+# ---------------------------------------------------------------------------
+# Makefile    nevis-rail benches, sign-off and tests
+# ---------------------------------------------------------------------------
+
+CONFIG  := signoff/nevis_rail.toml
+SIM     := signoff sim $(CONFIG)
+PYTHON  ?= python3
+CORNERS := tt ss_cold ff_hot
+
+.PHONY: typ test pytest signoff crossings clean
+
+# typical corner, DC sweeps, loop gain, supply rejection, wake-up
+typ:
+	$(SIM) load --corner tt
+	$(SIM) line --corner tt
+	$(SIM) loop --corner tt --at iload=100u,2m
+	$(SIM) psrr --corner tt --at vdd=1.62
+	$(SIM) wakeup --corner tt
+
+# project test command
+test: pytest signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# runs outside CI at every corner, results recorded under doc/notes
+crossings:
+	for corner in $(CORNERS); do \
+	  $(SIM) vin_ramp --corner $$corner || exit 1; \
+	  $(SIM) en_pulse --corner $$corner || exit 1; \
+	done
+
+clean:
+	rm -rf build

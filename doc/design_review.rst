@@ -1,0 +1,136 @@
+===============================
+nevis-rail design review record
+===============================
+
+1 Scope
+=======
+
+The plan was reviewed by reading alone, against the specification and its
+locked limits, before any circuit was drawn. Two passes were made, the second
+on the fixes of the first. A later reading of the plan added two cases on load
+steps and supply ramps. Each finding below names the failing case, its
+severity, the fix that was taken and the row or run that now covers it.
+
+2 Findings
+==========
+
+The table lists every finding in the order in which it was raised.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - A pfet_01v8 input pair leaves the tail in triode at 1.62 V, tt and
+       ss_cold.
+     - serious
+     - pfet_01v8_lvt pair, 60/4 um a device, wells at the common source.
+     - rows psrr_1k and vout_every_corner at 1.62 V; the load bench prints
+       the tail VSD at 0.1 and 2 mA.
+   * - S2
+     - n1 rises above the window that keeps stage 1 in gain at ss_cold.
+     - serious
+     - M9 at half the mirror load's current density with 40 kOhm of
+       res_high_po degeneration, so n1 sits within about 30 mV of the
+       mirror's diode node.
+     - the load bench prints n1 at 0.1 and 2 mA; rows vout_every_corner and
+       load_regulation.
+   * - S3
+     - A gate resistance made of output resistance breaks the current budget
+       at 0.1 mA.
+     - serious
+     - R2 stays high at DC, and Rd in series with Cd to VIN sets the gate
+       impedance at high frequency.
+     - row phase_margin at 0.1 and 2 mA; row loop_no_conditional; row
+       quiescent_current at the worst of three loads.
+   * - S4
+     - A1 of 60 dB is out of reach for an uncascoded input device at
+       ss_cold, 1.62 V.
+     - serious
+     - A1 budgeted from the kit's output conductance at the real VSD;
+       cascoded mirror load and stage 2 DC gain.
+     - rows load_regulation and psrr_1k at ss_cold; the loop bench prints
+       the DC loop gain.
+   * - S5
+     - A re-enable with charge left on VOUT overshoots towards VIN.
+     - serious
+     - n1 is tied to VOUT in power-down and M9's source is opened.
+     - row wakeup; bench en_pulse run outside CI at each corner.
+   * - S6
+     - The phase dips below -180 degrees at 0.1 mA with a current-sink
+       load.
+     - serious
+     - Loop designed and measured with current-sink loads. Cd 29 pF and
+       Rc near 12 kOhm, with M10 and M11 at L of 0.5 um to raise the
+       R2 Cd pole.
+     - rows phase_margin and loop_no_conditional at every corner.
+   * - S7
+     - The opened IBIAS pin charges to VIN and kicks VOUT on a rising EN.
+     - serious
+     - The IBIAS switch closes first and the clamps release after a
+       transistor-level delay in the EN buffer.
+     - row wakeup, whose bench starts after 2 us of power-down and prints
+       the peak VOUT; bench bias prints the NBIAS peak at wake-up.
+   * - S8
+     - PSRR at 1 kHz relies on stage 2 gain that is lost when M12 leaves
+       saturation at ss_cold.
+     - serious
+     - The pass device is wide enough to hold the gate near 0.4 V at 2 mA,
+       1.62 V, ss_cold, and M12 runs in weak inversion.
+     - row psrr_1k at ss_cold; the psrr bench prints M12's VDS.
+   * - S9
+     - The shutdown bench counted the bias mirror's reference leg.
+     - serious
+     - The current is read through a 0 V source feeding only the macro's VIN
+       pin and the mirror's output device.
+     - rows shutdown_current and quiescent_current.
+   * - M1
+     - The stability table did not close on its own bounds at ff_hot.
+     - minor
+     - Values replaced with Tian measurements of the first cut.
+     - row phase_margin at ff_hot.
+   * - M2
+     - The right-half-plane zero was placed above 1 GHz.
+     - minor
+     - Rc set from the Tian plot.
+     - row phase_margin.
+   * - M3
+     - Shorting IBIAS in power-down wastes the external current.
+     - minor
+     - IBIAS is opened in power-down, and the bench feeds it from VIN.
+     - row shutdown_current.
+   * - M4
+     - A smaller pass device lowers gmp at 0.1 mA.
+     - minor
+     - The fallback was dropped.
+     - row phase_margin at 0.1 mA.
+   * - M5
+     - The divider and the input pair's gate capacitance put a pole near
+       0.5 MHz into the outer path.
+     - minor
+     - 1.35 pF of MIM across the upper divider half cancels it.
+     - row phase_margin.
+   * - R1
+     - A load step inside 0.1 to 2 mA collapses VOUT, and no row looks at
+       it.
+     - serious
+     - Bench loadstep added, with both directions of the step and the edge
+       time as a parameter.
+     - bench loadstep; see section 3.
+   * - R2
+     - A VIN ramp with EN high drives VOUT past 1.26 V.
+     - serious
+     - See section 3.
+     - bench vin_ramp run outside CI at each corner.
+
+3 Open cases
+============
+
+The cases R1 and R2 were checked on the first-cut schematic. Their state is
+kept in the pending list of the sign-off configuration until a row holds
+them.
