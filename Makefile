@@ -24,6 +24,8 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
 	signoff run $(CONFIG)
 
 # runs outside CI at every corner, results recorded under doc/notes

@@ -4,28 +4,35 @@
 .subckt stage2 VIN VSS N1 GATE NBIAS END
 
 * common source with degeneration
-* I9 is fixed at I12/2 by the loop, so n1 sits at VGS9 + I9 Rs
+* I9 is fixed at I12/4 by the loop, so n1 sits at VGS9 + I9 Rs
 xm9  d9 N1 s9 VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ half the mirror load's current density, so n1 sits near the diode side
-xrs  s9 sw VSS sky130_fd_pr__res_high_po w=0.69 l=84                                 $ 40 kOhm, gm9 Rs near 2, Gm2 near 35 uS
+xrs  s9 sw VSS sky130_fd_pr__res_high_po w=0.69 l=168                                $ 80 kOhm, gm9 Rs near 3, Gm2 near 40 uS
 xsw  sw END VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* PMOS diode, mirrored 1:2 onto the gate
+* PMOS diode, mirrored 1:4 onto the gate
 * L of 0.5 um lowers ro11 so the pole of R2 with Cd moves up and the phase
 * dip below crossover at 0.1 mA stays above -180 degrees
 xm10  d9   d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11a GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm11b GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm11c GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm11d GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* sink, 4 NBIAS units
+* sink, 8 NBIAS units
+* 8 uA sets the gate's slew into Cd at wake-up and on a rising load
 xm12a GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12b GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12c GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm12d GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12e GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12f GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12g GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm12h GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate damping to VIN
-* Rd of 15 kOhm keeps the Miller loop's two poles apart at 2 mA, ff, 85 C.
-* 29 pF puts the Rd Cd zero near 370 kHz, under the 0.1 mA crossover.
-xrd  GATE dd VSS sky130_fd_pr__res_high_po w=0.69 l=31.5
+* Rd of 12 kOhm keeps the Miller loop's two poles apart at 2 mA.
+* 29 pF puts the Rd Cd zero near 460 kHz, under the 0.1 mA crossover.
+xrd  GATE dd VSS sky130_fd_pr__res_high_po w=0.69 l=25
 xcd  dd VIN sky130_fd_pr__cap_mim_m3_1 w=120 l=120
 
 * power-down pull-up
