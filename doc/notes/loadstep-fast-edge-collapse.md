@@ -40,3 +40,19 @@ None in the specification's rows, which hold no load-step limit. Edges of
 10 us are followed with 38 to 59 mV of droop. Faster edges need a gate drive
 that can sink more than its quiescent current (a class-AB or boosted M12), or
 a smaller Cd.
+
+## After the stage 2 sink was raised to 8 uA
+
+The same bench on the schematic after M12 went to eight units and M11 to four
+(`signoff sim signoff/nevis_rail.toml loadstep --corner CORNER --at
+tedge=2u,5u,10u`) gave the figures below.
+
+| Corner | vout_min_v at 2 / 5 / 10 us | vout_peak_v at 2 / 5 / 10 us |
+|---|---|---|
+| tt | 1.075 / 1.134 / 1.161 | 1.307 / 1.251 / 1.229 |
+| ss_cold | 1.096 / 1.145 / 1.167 | 1.299 / 1.246 / 1.226 |
+| ff_hot | 1.043 / 1.121 / 1.155 | 1.342 / 1.270 / 1.240 |
+
+Edges of 10 us now stay within 1.14 to 1.26 V at every corner, which the
+project's rows load_step_min and load_step_peak hold. Faster edges stay on the
+pending list.

@@ -22,14 +22,21 @@ Two things, both visible in the Tian plot.
 
 ## Fix
 
-Rd 15 kOhm (w 0.69 l 31.5), Cd 20 pF (100 x 100 um), Cc 24 pF
-(110 x 110 um), Rc about 5.8 kOhm (l 12). A sweep of Rd, Cd, Cc and Rc at
-the three corners gave phase margins of 61 to 78 degrees at 0.1 and 2 mA with
-the lowest phase below crossover staying above -160 degrees.
+A sweep of Rd, Cd, Cc and Rc at the three corners, run outside the sign-off
+flow with a provisional bias block, pointed to a larger Cd and a smaller Rc.
+The provisional block's figures did not carry over to the real bias block, so
+none is kept here. The values that followed, after the later changes in
+stage 2 (M10 and M11 at L of 0.5 um, M12 at eight units, Rs 80 kOhm), are
+Rd 12 kOhm (w 0.69 l 25), Cd 29 pF (120 x 120 um), Cc 24 pF (110 x 110 um)
+and Rc about 12 kOhm (l 25). `signoff run signoff/nevis_rail.toml` on the
+schematic then gave phase margins of 56.3 to 67.8 degrees over the three
+corners at 0.1 and 2 mA, and a lowest 180 + phase below crossover of 9.8
+degrees (tt, 0.1 mA).
 
 ## Measured first-cut quantities
 
-Schematic, operating point at tt, 1.8 V, 27 C, provisional bias block.
+Schematic, operating point at tt, 1.8 V, 27 C, provisional bias block, on
+the cells before the stage 2 changes above (M12 at four units, Rs 40 kOhm).
 
 | Quantity | 0.1 mA | 2 mA | Plan |
 |---|---|---|---|
