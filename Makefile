@@ -28,11 +28,13 @@ signoff:
 	@cat signoff/pending
 	signoff run $(CONFIG)
 
-# runs outside CI at every corner, results recorded under doc/notes
+# runs outside CI, each process at the other end of the temperature and
+# supply ranges from its own corner; results recorded under doc/notes
+CROSS_BENCHES := load loop wakeup loadstep vin_ramp en_pulse uvlo
 crossings:
-	for corner in $(CORNERS); do \
-	  $(SIM) vin_ramp --corner $$corner || exit 1; \
-	  $(SIM) en_pulse --corner $$corner || exit 1; \
+	for bench in $(CROSS_BENCHES); do \
+	  $(SIM) $$bench --corner ss_cold --at temp=85 --at vdd=1.98 || exit 1; \
+	  $(SIM) $$bench --corner ff_hot --at temp=-20 --at vdd=1.62 || exit 1; \
 	done
 
 clean:

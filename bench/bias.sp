@@ -1,4 +1,4 @@
-bias and EN buffer block testbench
+nevis-rail bias block and EN buffer
 * ---------------------------------------------------------------------------
 * bias.sp    bias block wake, settle and power-down
 * ---------------------------------------------------------------------------
@@ -15,7 +15,8 @@ xsrc   vin   vin   ibias 0 ibias_source
 xdrv   en    0     en_driver start=0 level={vdd} delay=2u width=5u
 
 * cells under test
-xen    vcell 0 en enf enbf end enbd en_buffer
+* VIN_OK is tied high; the undervoltage detector has its own bench.
+xen    vcell 0 en vcell enf enbf end enbd en_buffer
 xbias  vcell 0 ibias enf enbd end pbias nbias ncas bias
 
 * enable loads, the gates of the other cells' switches

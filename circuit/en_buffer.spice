@@ -1,14 +1,16 @@
 * ---------------------------------------------------------------------------
 * en_buffer.spice    EN buffers and delayed clamp release
 * ---------------------------------------------------------------------------
-.subckt en_buffer VIN VSS EN ENF ENBF END ENBD
+.subckt en_buffer VIN VSS EN VIN_OK ENF ENBF END ENBD
 
 * Every PMOS in this cell has L of 0.35 um or more, because pfet_01v8 at
 * 0.15 um leaks about 57 nA/um at ff, 85 C, against the shutdown budget.
 
-* input buffers
+* input gate, ENBF = NOT(EN and VIN_OK), so a low supply acts as EN low
 xinp  ENBF   EN     VIN  VIN  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ low leakage L
-xinn  ENBF   EN     VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58  ps=1.58  $ drives ENF only
+xiop  ENBF   VIN_OK VIN  VIN  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ low leakage L
+xinn  ENBF   EN     nand VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ twice the inverter's width, two in series
+xion  nand   VIN_OK VSS  VSS  sky130_fd_pr__nfet_01v8  w=1     l=0.15  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ twice the inverter's width, two in series
 xfp   ENF    ENBF   VIN  VIN  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ low leakage L
 xfn   ENF    ENBF   VSS  VSS  sky130_fd_pr__nfet_01v8  w=0.5   l=0.15  ad=0.145   as=0.145   pd=1.58  ps=1.58  $ one switch gate
 

@@ -60,7 +60,8 @@ The table lists every finding in the order in which it was raised.
      - A re-enable with charge left on VOUT overshoots towards VIN.
      - serious
      - n1 is tied to VOUT in power-down and M9's source is opened.
-     - row wakeup; bench en_pulse run outside CI at each corner.
+     - rows wakeup and en_pulse_peak (EN low for 20 ns to 5 us at every
+       corner).
    * - S6
      - The phase dips below -180 degrees at 0.1 mA with a current-sink
        load.
@@ -120,17 +121,38 @@ The table lists every finding in the order in which it was raised.
        it.
      - serious
      - Bench loadstep added, with both directions of the step and the edge
-       time as a parameter.
-     - bench loadstep; see section 3.
+       time as a parameter. Steps with 10 us edges hold; faster edges need
+       a fast gate path that is not built.
+     - rows load_step_min and load_step_peak at 10 us edges; faster edges
+       on the pending list; see section 3.
    * - R2
      - A VIN ramp with EN high drives VOUT past 1.26 V.
      - serious
-     - See section 3.
-     - bench vin_ramp run outside CI at each corner.
+     - An undervoltage detector holds the power-down clamps until VIN
+       passes 1.41 to 1.53 V; see section 3.
+     - rows vin_ramp_peak (ramps of 1 us to 1 ms at every corner) and
+       uvlo_release.
 
-3 Open cases
-============
+3 Second-review cases
+=====================
 
-The cases R1 and R2 were checked on the first-cut schematic. Their state is
-kept in the pending list of the sign-off configuration until a row holds
-them.
+Both cases were run on the first-cut schematic.
+
+R1, load step. Bench loadstep steps the load from 0.1 to 2 mA and back, with
+the edge time as a parameter. With 10 us edges the lowest VOUT is 1.152 V and
+the highest 1.230 V, both at ff_hot, and rows load_step_min (at least 1.14 V)
+and load_step_peak (at most 1.26 V) hold them at every corner. With 2 us edges
+VOUT falls to 1.043 V and peaks at 1.342 V at ff_hot, and with 1 us or less it
+collapses, as the review foresaw: the gate moves only at the stage 2 sink
+current over Cd. The case stays open as load_step_fast_edge on the pending
+list until a fast gate path is built, and the datasheet will state 10 us as
+the fastest load edge held until then. The note loadstep-fast-edge-collapse
+under doc/notes records the runs.
+
+R2, VIN ramp with EN high. Bench vin_ramp ramps VIN from 0 V with EN tied to
+VIN and a 0.1 mA load. Without a detector, VOUT peaked at 1.273 V with a
+300 us ramp at ff_hot, and at 1.233 to 1.239 V with a 1 ms ramp at tt and
+ff_hot: the loop sat in dropout with n1 near VSS, as the review foresaw. The
+undervoltage detector now acts as EN low until VIN passes 1.41 to 1.53 V,
+and the peak is 1.2005 to 1.2008 V for ramps of 1 us to 1 ms at every corner.
+The note vin-ramp-dropout-overshoot under doc/notes records the runs.

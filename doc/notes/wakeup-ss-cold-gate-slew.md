@@ -21,6 +21,12 @@ proportion.
 
 ## Fix
 
-Not fixed yet. The delay is Cd times the gate swing over M12's current, so it
-shrinks with a wake-up boost of the gate pull-down, or with Cd precharged in
-power-down toward its regulating voltage instead of being left empty.
+The delay is Cd times the gate swing over M12's current, so M12 was doubled
+from four to eight NBIAS units, 8 uA, which halves the time the gate needs
+to fall to where the pass device conducts. The stage 2 current rises by 4 uA
+and stays inside the quiescent budget. The full `signoff run
+signoff/nevis_rail.toml` on the schematic of 2026-12-24, with the
+undervoltage detector in place, printed a wake-up of 8.35 us at ss_cold,
+1 mA, against 10 us, and 23.7 uA of quiescent current at tt against 35 uA.
+A wake-up boost or a precharge of Cd, which would reach the 5 us target of
+the architecture, is not built.

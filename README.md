@@ -1,0 +1,122 @@
+# nevis-rail
+
+nevis-rail is a capacitor-light low-dropout regulator hard macro on SKY130
+for the always-on domain of a battery-powered SoC. It regulates 1.2 V at 0.1
+to 2 mA into 100 pF of cap_mim_m3_1 from a 1.62 to 1.98 V input, from -20 to
+85 C. EN low puts it in a power-down state that draws leakage only, and EN
+high wakes it in a defined sequence. Its main figure is untrimmed output
+accuracy under mismatch. A 0.6 V reference and a 1 uA bias current come from
+outside.
+
+## 1 Design
+
+The loop has three gain stages and one Miller capacitor. A PMOS-input first
+stage drives n1, a non-inverting second stage drives the pass gate, and the
+inverting pfet_01v8 pass device drives VOUT. Cc in series with Rc runs from
+VOUT back to n1. Because stage 2 does not invert and the pass device does,
+that path is negative feedback, and the gain of stage 2 shrinks Cc. Rd in
+series with Cd from the pass gate to VIN damps the local Miller loop at high
+frequency and draws no current.
+
+```
+                 VIN ------------------------------+---------------+
+                  |                                |               |
+   IBIAS -->[ bias mirror ]--pbias, ncas-->[ stage 1 ]  n1  [ stage 2 ]--gate--+--[ pass pfet ]--+--> VOUT
+   EN ----->[ EN buffer   ]--clamps, nbias--------------------->( sink )       |                  |  100 pF MIM
+   VIN ---->[ UVLO ]--vin_ok-->^                                               |                  |
+   VREF -------------------------------------> (+)                        Rd--Cd to VIN          |
+                                      FB ----> (-) <----------[ divider 2:1 ]<-------------------+
+                                      n1 <------ Rc ---- Cc <------------------------------------+
+   \______________________ error-amplifier core, ea_core ____________________/  \_ schematic, wire loads _/
+```
+
+Each block is a hand-written SPICE subcircuit under circuit/.
+
+| Block | File | Content |
+|---|---|---|
+| undervoltage detector | uvlo.spice | VIN_OK rises at 1.41 to 1.53 V of VIN with about 85 mV of hysteresis; its string runs only with EN high |
+| EN buffer | en_buffer.spice | NAND of EN and VIN_OK, buffers, and a transistor-level delay of the clamp release |
+| bias | bias.spice | IBIAS switch and NMOS diode, PBIAS and NCAS legs, power-down clamps |
+| stage 1 | stage1.spice | pfet_01v8_lvt pair 60/4 um with wells at the common source, 8 uA tail, cascoded NMOS mirror load |
+| stage 2 | stage2.spice | nfet_01v8_lvt common source with 80 kOhm degeneration, PMOS mirror 1:4 onto the gate, 8 uA sink, Rd 12 kOhm and Cd 29 pF to VIN |
+| compensation | compensation.spice | Cc 24 pF and Rc about 12 kOhm, n1 tied to VOUT in power-down |
+| pass device | pass_device.spice | pfet_01v8 140/0.18 um in 28 fingers, estimated wire loads |
+| divider | divider.spice | two strings of 13 res_high_po units of 1.41/100 um, 1.35 pF across the upper half |
+| error-amplifier core | ea_core.spice | the first six blocks, the cell that will be drawn |
+| top cell | nevis_rail.spice | ea_core, pass device and divider |
+
+In power-down the bias block opens IBIAS, pulls PBIAS to VIN and NBIAS and
+NCAS to VSS, stage 2 opens M9's source and pulls the gate to VIN, and n1 is
+tied to VOUT so that Cc holds no charge. A rising EN closes the IBIAS switch
+first, while NBIAS is still clamped, and the other clamps release about 50 ns
+later. A falling EN engages every clamp at once. The undervoltage detector
+holds the same power-down state while VIN is too low to regulate, so a VIN
+that rises with EN already high wakes the regulator as a rising EN does, once
+VIN has passed about 1.5 V.
+
+## 2 Ports
+
+The top cell nevis_rail has the ports below, in this order.
+
+| Port | Direction | Description |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VOUT | output | 1.2 V, 0.1 to 2 mA, 100 pF MIM load outside the macro |
+| VREF | input | 0.6 V reference, MOS gates only |
+| IBIAS | input | 1 uA sunk into an NMOS diode, opened in power-down |
+| EN | input | VIN-level enable, active high |
+
+## 3 Results
+
+The table gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) from one
+run of `signoff run signoff/nevis_rail.toml` on the schematic, made on
+2026-12-24 with the undervoltage detector in place (SIGNOFF OPEN, all rows met
+but model_agreement). The core is
+not drawn yet, so no figure comes from an extracted layout. Rows marked as the
+project's own are not in the specification but are held the same way.
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| Output error, typical | at most 5 mV | 0.46 mV | tt |
+| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 0.61 mV | ss_cold, 1.98 V |
+| Load regulation, 0.1 to 2 mA | at most 3 mV | 0.29 mV | ff_hot |
+| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.40 mV | tt |
+| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.2 deg | ss_cold, 2 mA |
+| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.35 us | ss_cold |
+| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -71.0 dB | ss_cold |
+| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -53.6 dB | ss_cold |
+| Shutdown VIN current | at most 1 uA | 0.012 uA | ff_hot |
+| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 23.7 uA | tt |
+| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 69.5 uVrms | ff_hot, 1 mA |
+| Model against transistors | at most 1 mV | not measured, the model is not built | |
+| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 6.1 deg | ff_hot, 0.1 mA |
+| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.152 V | ff_hot |
+| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.230 V | ff_hot |
+| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2008 V | tt, 100 us |
+| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2006 V | ss_cold, 20 ns |
+| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.529 V | ss_cold |
+
+Load steps with edges faster than 10 us are not held: with 2 us edges VOUT
+falls to 1.043 V and peaks at 1.342 V at ff_hot (bench loadstep, schematic),
+and the case stands in signoff/pending.
+
+## 4 Use
+
+The tools that the project needs are ngspice, Python 3 with numpy, scipy and
+pytest, the SKY130 kit under PDK_ROOT and the sign-off command `signoff`.
+signoff is the project's sign-off, and only a run whose last line reads
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
+in signoff/pending with its reason.
+
+```
+make typ     # DC load and line sweeps, Tian loop gain, PSRR and wake-up at tt
+make test    # the project's test command: pytest, then signoff run
+```
+
+`make crossings` runs the load, loop, wake-up, load-step, VIN-ramp, EN-pulse
+and undervoltage benches with each process at the other end of the
+temperature and supply ranges from its own corner, outside CI. The open items are listed in signoff/pending, and the design
+review record is doc/design_review.rst. Each design failure met on the way
+has a note under doc/notes/.
