@@ -38,6 +38,8 @@ if abs(v(VOUT) - 1.2) > 0.1
 end
 let m12_vds = v(xdut.gate)
 set m12_vds = "$&m12_vds"
+let m12_vdsat = @m.xdut.xcore.xs2.xm12a.msky130_fd_pr__nfet_01v8[vdsat]
+set m12_vdsat = "$&m12_vdsat"
 
 * rejection, VIN has unit amplitude
 ac dec 20 100 100k
@@ -54,6 +56,7 @@ end
 echo "psrr_1k_db = $&gain_1k"
 echo "psrr_10k_db = $&gain_10k"
 echo "m12_vds_v = $m12_vds"
+echo "m12_vdsat_v = $m12_vdsat"
 .endc
 
 .end

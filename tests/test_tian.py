@@ -106,15 +106,19 @@ def two_pole_folder(tmp_path):
     return write_case(tmp_path, FREQUENCY, two_pole(FREQUENCY, A0, F1, F2))
 
 
-def test_two_pole_known_answer(two_pole_folder):
-    fc, margin = two_pole_answer(A0, F1, F2)
-    result = run_script(two_pole_folder)
+def check_two_pole(result, a0, f1, f2):
+    """Checks the printed margin, crossover and DC gain of a two-pole loop."""
+    fc, margin = two_pole_answer(a0, f1, f2)
     assert result.returncode == 0, result.stderr
     figures = printed(result.stdout)
-
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
     assert figures["crossover_hz"] == pytest.approx(fc, rel=1e-3)
-    assert figures["dc_loop_gain_db"] == pytest.approx(20 * math.log10(A0), abs=0.01)
+    assert figures["dc_loop_gain_db"] == pytest.approx(20 * math.log10(a0), abs=0.01)
+    return fc, figures
+
+
+def test_two_pole_known_answer(two_pole_folder):
+    fc, figures = check_two_pole(run_script(two_pole_folder), A0, F1, F2)
     assert figures["crossings"] == 1
 
     # phase falls steadily, so the lowest point is the last sample below fc
@@ -174,14 +178,7 @@ def test_linear_circuit_in_ngspice(tmp_path):
     a0 = p["gm1"] * p["r1"] * p["gm2"] / (1 / p["r2"] + 1 / p["rl"])
     f1 = 1 / (2 * np.pi * p["r1"] * p["c1"])
     f2 = 1 / (2 * np.pi * (p["c2"] + p["cl"]) / (1 / p["r2"] + 1 / p["rl"]))
-    fc, margin = two_pole_answer(a0, f1, f2)
-
-    result = run_script(tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = printed(result.stdout)
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
-    assert figures["crossover_hz"] == pytest.approx(fc, rel=1e-3)
-    assert figures["dc_loop_gain_db"] == pytest.approx(20 * math.log10(a0), abs=0.01)
+    check_two_pole(run_script(tmp_path), a0, f1, f2)
 
 
 # ---------------------------------------------------------------------------
