@@ -5,7 +5,6 @@
 CONFIG  := signoff/nevis_rail.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
-CORNERS := tt ss_cold ff_hot
 
 .PHONY: typ test pytest signoff crossings clean
 
@@ -35,6 +34,8 @@ crossings:
 	for bench in $(CROSS_BENCHES); do \
 	  $(SIM) $$bench --corner ss_cold --at temp=85 --at vdd=1.98 || exit 1; \
 	  $(SIM) $$bench --corner ff_hot --at temp=-20 --at vdd=1.62 || exit 1; \
+	  $(SIM) $$bench --corner ss_rclow --at temp=85 --at vdd=1.98 || exit 1; \
+	  $(SIM) $$bench --corner ff_rchigh --at temp=-20 --at vdd=1.62 || exit 1; \
 	done
 
 clean:

@@ -15,7 +15,8 @@ vmeas   vin  vcell 0
 
 * cell under test, one gate load on its output
 ren     vin  en    1k
-xuv     vcell 0 en vin_ok uvlo
+xref    vref 0 vref_source
+xuv     vcell 0 vref en vin_ok uvlo
 cok     vin_ok 0 5f
 
 .control

@@ -10,13 +10,14 @@ xrs  s9 sw VSS sky130_fd_pr__res_high_po w=0.69 l=168                           
 xsw  sw END VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, mirrored 1:4 onto the gate
-* L of 0.5 um lowers ro11 so the pole of R2 with Cd moves up and the phase
-* dip below crossover at 0.1 mA stays above -180 degrees
-xm10  d9   d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm11a GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm11b GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm11c GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm11d GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L of 0.25 um lowers ro11 so the pole of R2 with Cd moves up and the phase
+* dip below crossover at 0.1 mA stays above -180 degrees at ss with low
+* passives, 85 C and 1.98 V; at 0.18 um the 2 mA margin falls under 50 degrees
+xm10  d9   d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm11a GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm11b GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm11c GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm11d GATE d9 VIN VIN sky130_fd_pr__pfet_01v8 w=4 l=0.25 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sink, 8 NBIAS units
 * 8 uA sets the gate's slew into Cd at wake-up and on a rising load

@@ -128,10 +128,11 @@ The table lists every finding in the order in which it was raised.
    * - R2
      - A VIN ramp with EN high drives VOUT past 1.26 V.
      - serious
-     - An undervoltage detector holds the power-down clamps until VIN
-       passes 1.41 to 1.53 V; see section 3.
-     - rows vin_ramp_peak (ramps of 1 us to 1 ms at every corner) and
-       uvlo_release.
+     - An undervoltage detector, a comparator of a resistor ratio of VIN
+       against VREF, holds the power-down clamps until VIN passes 1.51 V;
+       see section 3.
+     - rows vin_ramp_peak (ramps of 1 us to 1 ms at every corner),
+       uvlo_release and uvlo_release_mismatch.
 
 3 Second-review cases
 =====================
@@ -139,20 +140,87 @@ The table lists every finding in the order in which it was raised.
 Both cases were run on the first-cut schematic.
 
 R1, load step. Bench loadstep steps the load from 0.1 to 2 mA and back, with
-the edge time as a parameter. With 10 us edges the lowest VOUT is 1.152 V and
-the highest 1.230 V, both at ff_hot, and rows load_step_min (at least 1.14 V)
-and load_step_peak (at most 1.26 V) hold them at every corner. With 2 us edges
-VOUT falls to 1.043 V and peaks at 1.342 V at ff_hot, and with 1 us or less it
-collapses, as the review foresaw: the gate moves only at the stage 2 sink
+the edge time as a parameter. With 10 us edges the lowest VOUT is 1.1435 V and
+the highest 1.250 V, both at ff_rchigh, and rows load_step_min (at least
+1.14 V) and load_step_peak (at most 1.26 V) hold them at every corner. With
+2 us edges VOUT falls to 1.035 V and peaks at 1.375 V at ff_rchigh, and with
+1 us edges it falls to 0.840 V at ff_hot, as the review foresaw: the gate moves only at the stage 2 sink
 current over Cd. The case stays open as load_step_fast_edge on the pending
 list until a fast gate path is built, and the datasheet will state 10 us as
-the fastest load edge held until then. The note loadstep-fast-edge-collapse
-under doc/notes records the runs.
+the fastest load edge held until then. The design note on the load-step
+collapse at fast edges records the runs.
 
 R2, VIN ramp with EN high. Bench vin_ramp ramps VIN from 0 V with EN tied to
 VIN and a 0.1 mA load. Without a detector, VOUT peaked at 1.273 V with a
 300 us ramp at ff_hot, and at 1.233 to 1.239 V with a 1 ms ramp at tt and
 ff_hot: the loop sat in dropout with n1 near VSS, as the review foresaw. The
-undervoltage detector now acts as EN low until VIN passes 1.41 to 1.53 V,
-and the peak is 1.2005 to 1.2008 V for ramps of 1 us to 1 ms at every corner.
-The note vin-ramp-dropout-overshoot under doc/notes records the runs.
+undervoltage detector now acts as EN low until VIN passes 1.51 V, and the
+peak is 1.2001 to 1.2029 V for ramps of 1 us to 1 ms at the five corners of
+the sign-off run. A first detector, whose trip followed the transistor thresholds and
+the sheet resistance, did not release at 1.62 V with slow transistors and low
+passives at -20 C. The present one compares a resistor ratio of VIN with VREF,
+its rising trip stays within 1.5068 to 1.5082 V at every corner and 1.4909 to
+1.5233 V over 30 mismatch samples, and the sign-off configuration now holds
+the crossing corners ss_rclow and ff_rchigh. The design notes on the VIN ramp
+overshoot and on the passive crossing record the runs.
+
+4 Crossings of the ranges
+=========================
+
+The sign-off configuration holds five corners: tt, ss_cold and ff_hot, and
+the crossings of passives against transistors, ss_rclow (ss, low R and C,
+1.62 V, -20 C) and ff_rchigh (ff, high R and C, 1.98 V, 85 C). `make
+crossings` runs the shortest bench of each block, outside CI, with each of the
+four outer corners at the other end of the temperature and supply ranges from
+its own. Two design failures were found there and fixed: the first
+undervoltage detector did not release at ss_rclow, and the loop was
+conditionally stable at 0.1 mA at ss_rclow, 85 C and 1.98 V. The design notes
+on the passive crossing and on the light-load loop at the passive crossing
+record them.
+
+The last run of `make crossings`, on the schematic with both fixes in place,
+met every row. The table gives its thinnest figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 18 18 30
+
+   * - Row
+     - Limit
+     - Figure
+     - Where
+   * - phase_margin
+     - at least 50 deg
+     - 56.1 deg
+     - ss_rclow, 85 C, 1.98 V, 0.1 mA
+   * - loop_no_conditional
+     - at least 0 deg
+     - 2.0 deg
+     - ss_rclow, 85 C, 1.98 V, 0.1 mA
+   * - wakeup
+     - at most 10 us
+     - 8.23 us
+     - ff_rchigh, -20 C, 1.62 V
+   * - load_step_min
+     - at least 1.14 V
+     - 1.1447 V
+     - ss_cold, 85 C, 1.98 V
+   * - load_step_peak
+     - at most 1.26 V
+     - 1.243 V
+     - ss_cold, 85 C, 1.98 V
+   * - en_pulse_peak
+     - at most 1.26 V
+     - 1.211 V
+     - ss_rclow, 85 C, 1.98 V, 20 ns
+   * - uvlo_release_mismatch
+     - at most 1.62 V
+     - 1.527 V
+     - ss_cold, 85 C, 1.98 V, 30 samples
+
+The loop bench was also run at every corner, each at both ends of the
+temperature and supply ranges (`signoff sim signoff/nevis_rail.toml loop
+--corner tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --at temp=-20,85 --at
+vdd=1.62,1.98`, 40 runs on the schematic). There the thinnest phase margin is
+52.2 deg at ff_rchigh, -20 C, 1.98 V and 2 mA, and the lowest phase below
+crossover is 2.0 deg at ss_rclow, 85 C, 1.98 V and 0.1 mA.

@@ -23,7 +23,7 @@ frequency and draws no current.
                   |                                |               |
    IBIAS -->[ bias mirror ]--pbias, ncas-->[ stage 1 ]  n1  [ stage 2 ]--gate--+--[ pass pfet ]--+--> VOUT
    EN ----->[ EN buffer   ]--clamps, nbias--------------------->( sink )       |                  |  100 pF MIM
-   VIN ---->[ UVLO ]--vin_ok-->^                                               |                  |
+   VREF --->[ UVLO ]--vin_ok-->^                                               |                  |
    VREF -------------------------------------> (+)                        Rd--Cd to VIN          |
                                       FB ----> (-) <----------[ divider 2:1 ]<-------------------+
                                       n1 <------ Rc ---- Cc <------------------------------------+
@@ -34,7 +34,7 @@ Each block is a hand-written SPICE subcircuit under circuit/.
 
 | Block | File | Content |
 |---|---|---|
-| undervoltage detector | uvlo.spice | VIN_OK rises at 1.41 to 1.53 V of VIN with about 85 mV of hysteresis; its string runs only with EN high |
+| undervoltage detector | uvlo.spice | comparator of VIN x 8/20 against VREF, so VIN_OK rises at 1.51 V and falls at 1.42 V; every current path has an EN switch |
 | EN buffer | en_buffer.spice | NAND of EN and VIN_OK, buffers, and a transistor-level delay of the clamp release |
 | bias | bias.spice | IBIAS switch and NMOS diode, PBIAS and NCAS legs, power-down clamps |
 | stage 1 | stage1.spice | pfet_01v8_lvt pair 60/4 um with wells at the common source, 8 uA tail, cascoded NMOS mirror load |
@@ -70,37 +70,43 @@ The top cell nevis_rail has the ports below, in this order.
 ## 3 Results
 
 The table gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, high R and C) and ff_hot (1.98 V, 85 C, low R and C) from one
-run of `signoff run signoff/nevis_rail.toml` on the schematic, made on
-2026-12-24 with the undervoltage detector in place (SIGNOFF OPEN, all rows met
-but model_agreement). The core is
-not drawn yet, so no figure comes from an extracted layout. Rows marked as the
-project's own are not in the specification but are held the same way.
+(1.62 V, -20 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow
+(1.62 V, -20 C, ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with
+high R and C) from one run of `signoff run signoff/nevis_rail.toml` on the
+schematic, made on 2026-12-24 with M10 and M11 at L = 0.25 um and the
+undervoltage detector referenced to VREF (SIGNOFF OPEN, all rows met but
+model_agreement). The core is not drawn yet, so no figure comes from an
+extracted layout. Rows marked as the project's own are not in the
+specification but are held the same way.
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | Output error, typical | at most 5 mV | 0.46 mV | tt |
-| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 0.61 mV | ss_cold, 1.98 V |
-| Load regulation, 0.1 to 2 mA | at most 3 mV | 0.29 mV | ff_hot |
-| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.40 mV | tt |
-| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.2 deg | ss_cold, 2 mA |
-| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.35 us | ss_cold |
-| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -71.0 dB | ss_cold |
-| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -53.6 dB | ss_cold |
+| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 2.05 mV | ff_rchigh, 1.98 V |
+| Load regulation, 0.1 to 2 mA | at most 3 mV | 1.18 mV | ff_rchigh |
+| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.39 mV | tt |
+| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 57.2 deg | ss_cold, 2 mA |
+| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.44 us | ss_cold |
+| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -63.8 dB | ff_rchigh |
+| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.5 dB | ff_rchigh |
 | Shutdown VIN current | at most 1 uA | 0.012 uA | ff_hot |
-| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 23.7 uA | tt |
-| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 69.5 uVrms | ff_hot, 1 mA |
+| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 24.4 uA | tt |
+| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 78.7 uVrms | ff_rchigh, 1 mA |
 | Model against transistors | at most 1 mV | not measured, the model is not built | |
-| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 6.1 deg | ff_hot, 0.1 mA |
-| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.152 V | ff_hot |
-| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.230 V | ff_hot |
-| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2008 V | tt, 100 us |
-| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2006 V | ss_cold, 20 ns |
-| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.529 V | ss_cold |
+| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 12.0 deg | ss_rclow, 0.1 mA |
+| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1435 V | ff_rchigh |
+| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.250 V | ff_rchigh |
+| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2029 V | ff_rchigh, 100 us |
+| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2021 V | ff_rchigh, 20 ns |
+| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, -20 C |
+| Rising trip of the undervoltage detector, 30 mismatch samples (project's own) | at most 1.62 V | 1.523 V | tt |
 
 Load steps with edges faster than 10 us are not held: with 2 us edges VOUT
-falls to 1.043 V and peaks at 1.342 V at ff_hot (bench loadstep, schematic),
-and the case stands in signoff/pending.
+falls to 1.035 V and peaks at 1.375 V at ff_rchigh (`signoff sim
+signoff/nevis_rail.toml loadstep --at tedge=2u,1u` at the five corners,
+schematic), and the case stands in signoff/pending.
+The thinnest figures at the crossings of the ranges, from `make crossings`,
+are in the design review record, section 4.
 
 ## 4 Use
 
@@ -116,7 +122,8 @@ make test    # the project's test command: pytest, then signoff run
 ```
 
 `make crossings` runs the load, loop, wake-up, load-step, VIN-ramp, EN-pulse
-and undervoltage benches with each process at the other end of the
-temperature and supply ranges from its own corner, outside CI. The open items are listed in signoff/pending, and the design
-review record is doc/design_review.rst. Each design failure met on the way
-has a note under doc/notes/.
+and undervoltage benches with each of the four outer corners at the other end
+of the temperature and supply ranges from its own, outside CI. The open items
+are listed in signoff/pending, and the design review record is
+doc/design_review.rst. Each design failure met on the way has a note under
+doc/notes/.

@@ -56,3 +56,23 @@ tedge=2u,5u,10u`) gave the figures below.
 Edges of 10 us now stay within 1.14 to 1.26 V at every corner, which the
 project's rows load_step_min and load_step_peak hold. Faster edges stay on the
 pending list.
+
+## After M10 and M11 went to L = 0.25 um
+
+With the loop change of the note on the light-load loop at the passive
+crossing, the same bench at the five corners of the sign-off configuration
+(`signoff sim signoff/nevis_rail.toml loadstep --corner
+tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --at tedge=2u,1u`, schematic) gave the
+figures below; the 10 us figures are from the sign-off run.
+
+| Corner | vout_min_v at 1 / 2 us | vout_peak_v at 1 / 2 us |
+|---|---|---|
+| tt | 0.971 / 1.072 | 1.385 / 1.311 |
+| ss_cold | 1.020 / 1.094 | 1.375 / 1.303 |
+| ff_hot | 0.840 / 1.039 | 1.407 / 1.323 |
+| ss_rclow | 1.013 / 1.098 | 1.337 / 1.277 |
+| ff_rchigh | 0.889 / 1.035 | 1.480 / 1.375 |
+
+With 10 us edges the thinnest figures are 1.1435 V and 1.250 V, both at
+ff_rchigh.
+

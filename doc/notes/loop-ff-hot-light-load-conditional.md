@@ -26,3 +26,7 @@ The cells were revised to M10 and M11 at L = 0.5 um, Cd of 120 x 120 um and
 Rc of l = 25. The same run then printed 5.4 degrees, the phase reaching
 -174.6 degrees near 80 kHz. That clears -180 degrees by less than the -171
 degrees that the small-signal plan expected.
+
+At the crossing of slow transistors with low passives the dip went below
+-180 degrees again, and M10 and M11 moved to L = 0.25 um; the note on the
+light-load loop at the passive crossing records it.

@@ -25,40 +25,25 @@ wakes.
 ## Fix
 
 An undervoltage detector (circuit uvlo.spice) now holds the power-down clamps
-while VIN is too low to regulate. A chain of long PMOS devices with their
-gates at VSS feeds a string of res_high_po to VSS; the string's top node drives
-an inverter whose trip sits near an NMOS threshold, and a switch across two
-string units gives about 85 mV of hysteresis. The EN input of the EN buffer is
-now a NAND of EN and VIN_OK, so an undervoltage acts exactly as EN low,
-including the delayed clamp release. The string is switched by EN, so the
-detector draws no current in power-down.
+while VIN is too low to regulate. The EN input of the EN buffer is a NAND of
+EN and VIN_OK, so an undervoltage acts exactly as EN low, including the
+delayed clamp release. The detector draws no current in power-down.
 
-Bench uvlo on the schematic, VIN ramped 0 to vdd and back over 200 us each
-way, each process at both ends of the temperature range (`signoff sim
-signoff/nevis_rail.toml uvlo --corner C --at temp=-20,85` and the corners'
-own temperatures):
+The first detector compared the drop of a PMOS-fed current on a res_high_po
+string with an NMOS threshold. Its rising trip ran from 1.407 V (ff, 85 C) to
+1.529 V (ss, -20 C) at the three corners, but at the crossing of slow
+transistors with low passives it rose above 1.62 V and the regulator did not
+start. The present detector compares a resistor ratio of VIN with VREF, and
+the note "Regulator does not start at ss, low passives, -20 C, 1.62 V"
+describes it.
 
-| process, temperature | rising trip | falling trip | current at vdd |
-|----------------------|-------------|--------------|----------------|
-| tt, 27 C             | 1.477 V     | 1.392 V      | 0.25 uA        |
-| tt, -20 C            | 1.514 V     | 1.428 V      | 0.26 uA        |
-| tt, 85 C             | 1.418 V     | 1.332 V      | 0.23 uA        |
-| ss, -20 C (ss_cold)  | 1.529 V     | 1.439 V      | 0.18 uA        |
-| ss, 85 C             | 1.444 V     | 1.355 V      | 0.17 uA        |
-| ff, -20 C            | 1.510 V     | 1.427 V      | 0.33 uA        |
-| ff, 85 C (ff_hot)    | 1.407 V     | 1.323 V      | 0.32 uA        |
+With the present detector, bench vin_ramp on the schematic
+(`signoff sim signoff/nevis_rail.toml vin_ramp --corner tt,ss_cold,ff_hot`)
+printed a peak VOUT of 1.2005 to 1.2009 V at tramp of 1 us, 10 us, 100 us,
+300 us and 1 ms, with M10 and M11 still at L = 0.5 um. The sign-off run after
+their change to 0.25 um printed 1.2001 to 1.2029 V at the five corners. Rows vin_ramp_peak (every ramp, every corner),
+uvlo_release (rising trip at most 1.62 V, every corner at -20 and 85 C) and
+uvlo_release_mismatch (30 samples at tt) hold the case.
 
-The trip follows temperature more than process; the highest rising trip,
-1.529 V at ss and -20 C, leaves 91 mV below the lowest specified input.
-
-With the detector, bench vin_ramp on the schematic printed a peak VOUT of
-1.2005 to 1.2008 V at tramp of 1 us, 10 us, 100 us, 300 us and 1 ms at tt,
-ss_cold and ff_hot. Rows vin_ramp_peak (every ramp, every corner) and
-uvlo_release (rising trip at most 1.62 V, every corner at -20 and 85 C) of the
-sign-off configuration now hold the case.
-
-Not run: mismatch of the detector, and bench vin_ramp at the mixed crossings
-of process and temperature; both belong to the crossings item on the pending
-list. A VIN that dips below the falling trip and comes back restarts the
-regulator through a full wake-up; such dips are below the specified input
-range.
+A VIN that dips below the falling trip and comes back restarts the regulator
+through a full wake-up; such dips are below the specified input range.
