@@ -41,7 +41,6 @@ end
 let trip_rise = vecmax(v(vin)*(1 - ok)*up)
 let trip_fall = vecmax(v(vin)*(1 - ok)*down)
 let hyst = 1000*(trip_rise - trip_fall)
-let iuv = -1
 meas tran iuv find i(vmeas) at=$&ramp_time > /dev/null
 let iuv_ua = 1e6*iuv
 

@@ -44,6 +44,7 @@ ss_rclow, 85 C, 1.98 V and 0.1 mA, and the lowest margin at ff_rchigh,
 ff_rchigh rose from 0.61 to 1.18 mV, and the load-step rows at ff_rchigh
 now print 1.1435 V and 1.250 V against 1.14 and 1.26 V (benches load and
 loadstep on the schematic, each run as `signoff sim signoff/nevis_rail.toml
-BENCH --corner tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0`). Both margins stay thin, and a loop
-that clears both by more needs a change of structure, for example a
-minimum load inside the macro, which would spend quiescent current.
+BENCH --corner tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0`). Both
+margins stay thin, and a loop that clears both by more needs a change of
+structure, for example a minimum load inside the macro, which would spend
+quiescent current.

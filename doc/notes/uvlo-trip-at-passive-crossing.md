@@ -3,7 +3,8 @@
 ## Symptom
 
 `signoff sim signoff/crossings.toml uvlo --corner ss_rclow --at temp=-20`
-on the schematic stopped with "VIN_OK never rose on the rising ramp": the
+on the schematic (the corner stood then in a configuration of its own, since
+merged into signoff/nevis_rail.toml) stopped with "VIN_OK never rose on the rising ramp": the
 undervoltage detector of the first fix for VIN ramps (see the note on the VIN
 ramp overshoot) never released at a 1.62 V input. Corner ss_rclow is slow
 transistors with low resistors and capacitors, one of the crossings of

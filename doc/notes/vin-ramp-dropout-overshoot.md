@@ -27,7 +27,7 @@ wakes.
 An undervoltage detector (circuit uvlo.spice) now holds the power-down clamps
 while VIN is too low to regulate. The EN input of the EN buffer is a NAND of
 EN and VIN_OK, so an undervoltage acts exactly as EN low, including the
-delayed clamp release. The detector draws no current in power-down.
+delayed clamp release. The detector draws only leakage in power-down.
 
 The first detector compared the drop of a PMOS-fed current on a res_high_po
 string with an NMOS threshold. Its rising trip ran from 1.407 V (ff, 85 C) to
