@@ -3,6 +3,7 @@ nevis-rail loop gain by Tian's method at the pass gate
 * loop.sp    loop gain by Tian's method at the pass gate
 * ---------------------------------------------------------------------------
 
+.include ../circuit/power_control.spice
 .include ../circuit/ea_core.spice
 .include fixture.spice
 
@@ -12,9 +13,10 @@ nevis-rail loop gain by Tian's method at the pass gate
 * Regulator, opened at the pass gate
 * ---------------------------------------------------------------------------
 
-* The top cell cannot be opened from outside, so its three parts are placed
+* The top cell cannot be opened from outside, so its four parts are placed
 * here with the probe between the core's output and the pass device.
-xcore  VIN VSS VREF FB IBIAS EN VOUT GATEDRV ea_core
+xctl   VIN VSS VREF EN ENF END ENBD power_control
+xcore  VIN VSS VREF FB IBIAS VOUT GATEDRV ENF END ENBD ea_core
 xpass  VIN GATE VOUT pass_device
 xdiv   VOUT FB VSS divider
 

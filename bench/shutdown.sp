@@ -4,6 +4,7 @@ nevis-rail shutdown current
 * ---------------------------------------------------------------------------
 
 .include fixture.spice
+.include ../circuit/power_control.spice
 .include ../circuit/ea_core.spice
 .include ../circuit/nevis_rail.spice
 

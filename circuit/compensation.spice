@@ -4,10 +4,12 @@
 .subckt compensation VIN VSS VOUT N1 END ENBD
 
 * Miller path from VOUT to n1
+* The MIM's first terminal is its top plate, so the bottom plate, with the
+* larger parasitic to substrate, sits on VOUT.
 * 24 pF sets GBW near 0.17 MHz at tt, well under the 0.1 mA crossover.
 * Rc of about 12 kOhm came from the Tian plot. It lifts the phase dip at
 * 0.1 mA, and a larger Rc costs margin at 2 mA.
-xcc  VOUT cm sky130_fd_pr__cap_mim_m3_1 w=110 l=110
+xcc  cm VOUT sky130_fd_pr__cap_mim_m3_1 w=110 l=110
 xrc  cm N1 VSS sky130_fd_pr__res_high_po w=0.69 l=25
 
 * power-down tie of n1 to VOUT, so Cc holds no charge at wake-up

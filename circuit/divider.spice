@@ -34,7 +34,8 @@ xrl12 l11  l12 VSS sky130_fd_pr__res_high_po w=1.41 l=100
 xrl13 l12  VSS VSS sky130_fd_pr__res_high_po w=1.41 l=100
 
 * cancels the input pole of FB against the pair's gate capacitance
-xcf   VOUT FB sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* top plate on FB, bottom plate on VOUT
+xcf   FB VOUT sky130_fd_pr__cap_mim_m3_1 w=26 l=26
 
 * estimated wire load
 cwf   FB VSS 10f

@@ -1,9 +1,7 @@
 * ---------------------------------------------------------------------------
 * ea_core.spice    error-amplifier core, the drawn cell
 * ---------------------------------------------------------------------------
-.subckt ea_core VIN VSS VREF FB IBIAS EN VOUT GATE
-xuv   VIN VSS VREF EN VIN_OK uvlo
-xen   VIN VSS EN VIN_OK ENF ENBF END ENBD en_buffer
+.subckt ea_core VIN VSS VREF FB IBIAS VOUT GATE ENF END ENBD
 xbias VIN VSS IBIAS ENF ENBD END PBIAS NBIAS NCAS bias
 xs1   VIN VSS VREF FB N1 PBIAS NCAS stage1
 xs2   VIN VSS N1 GATE NBIAS END stage2
