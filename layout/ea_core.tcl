@@ -32,6 +32,360 @@ proc pin {name layer x0 y0 x1 y1} {
     port make
 }
 
+# Coordinates on the 5 nm grid, in um
+proc um {value} {
+    return [format %.3f [expr {round($value * 200.0) / 200.0}]]
+}
+
+# MOS with its diffusion centred at y. The generator centres the whole cell,
+# so a cell with one gate contact row turned off is shifted by half the
+# difference; this puts every row of a block on one diffusion line.
+proc mos {device instance x y args} {
+    set shift [expr {[string match *pfet* $device] ? 0.18 : 0.155}]
+    set top    [expr {[dict exists $args topc] ? [dict get $args topc] : 1}]
+    set bottom [expr {[dict exists $args botc] ? [dict get $args botc] : 1}]
+    if {!$top && $bottom} {
+        set y [expr {$y - $shift}]
+    } elseif {$top && !$bottom} {
+        set y [expr {$y + $shift}]
+    }
+    place $device $instance [um $x] [um $y] guard 0 {*}$args
+}
+
+proc box_paint {layer x0 y0 x1 y1} {
+    rect $layer [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+# Horizontal tap bar centred at y: diffusion, licon and li, with mcon and
+# metal 1 along its length unless metal is 0
+proc tap {well x0 x1 y {metal 1}} {
+    lassign [dict get {psub {psd psc} nwell {nsd nsc}} $well] diffusion contact
+    box_paint $diffusion $x0 [expr {$y - 0.205}] $x1 [expr {$y + 0.205}]
+    box_paint li [expr {$x0 + 0.04}] [expr {$y - 0.085}] [expr {$x1 - 0.04}] [expr {$y + 0.085}]
+    box_paint $contact [expr {$x0 + 0.12}] [expr {$y - 0.085}] [expr {$x1 - 0.12}] [expr {$y + 0.085}]
+    if {$metal} {
+        box_paint mcon [expr {$x0 + 0.2}] [expr {$y - 0.085}] [expr {$x1 - 0.2}] [expr {$y + 0.085}]
+        box_paint m1 [expr {$x0 + 0.14}] [expr {$y - 0.115}] [expr {$x1 - 0.14}] [expr {$y + 0.115}]
+    }
+}
+
+# One mcon from li to metal 1
+proc contact {x y} {
+    box_paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    box_paint m1 [expr {$x - 0.115}] [expr {$y - 0.145}] [expr {$x + 0.115}] [expr {$y + 0.145}]
+}
+
+proc via1 {x y} {
+    via 1 [um $x] [um $y]
+}
+
+# Vertical metal 2 from (x, y0) to (x, y1) with a via 1 at each end
+proc riser {x y0 y1} {
+    via1 $x $y0
+    via1 $x $y1
+    box_paint m2 [expr {$x - 0.15}] [expr {min($y0, $y1)}] [expr {$x + 0.15}] [expr {max($y0, $y1)}]
+}
+
+# Terminal pad of metal 2, 0.6 um square, on a via 1; returns its point
+proc terminal {x y {via 1}} {
+    if {$via} {
+        via1 $x $y
+    }
+    box_paint m2 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    return [list met2 [um $x] [um $y]]
+}
+
+# Metal 3 from one terminal point to another, up then across, with a via 2
+# on each pad
+proc join3 {from to} {
+    lassign $from layer x0 y0
+    lassign $to   layer x1 y1
+    via 2 $x0 $y0
+    via 2 $x1 $y1
+    box_paint m3 [expr {$x0 - 0.15}] [expr {min($y0, $y1) - 0.15}] [expr {$x0 + 0.15}] [expr {max($y0, $y1) + 0.15}]
+    box_paint m3 [expr {min($x0, $x1) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y1 + 0.15}]
+}
+
+# ---------------------------------------------------------------------------
+# Stage 1
+# ---------------------------------------------------------------------------
+
+# Columns of 4.29 um (L = 4 plus one contact strip) are shared by the input
+# pair, the cascodes and the mirror, so each drain runs straight down its own
+# column. Strips -1 and 9 are the outer ends of the dummies.
+proc draw_stage1 {x0 y0} {
+    set lvt  sky130_fd_pr__pfet_01v8_lvt
+    set pmos sky130_fd_pr__pfet_01v8
+    set nmos sky130_fd_pr__nfet_01v8
+
+    for {set k -1} {$k <= 9} {incr k} {
+        set col($k) [expr {$x0 + 1.5 + ($k + 1) * 4.29}]
+    }
+    set pair    [expr {$y0 + 16.7}]
+    set cascode [expr {$pair - 10.35}]
+    set mirror  [expr {$cascode - 3.85}]
+    set tail    [expr {$pair + 11.8}]
+    set right   [expr {$col(9) + 1.8}]
+
+    # input pair, A = xin1 (FB), B = xin2 (VREF), D A A B B B B A A D
+    mos $lvt xin_dummy_left  [expr {$col(-1) + 2.145}] $pair w 15 l 4 nf 1 topc 0 botc 1
+    mos $lvt xin1_left       $col(1) $pair w 15 l 4 nf 2 topc 0 botc 1
+    mos $lvt xin2_left       $col(3) $pair w 15 l 4 nf 2 topc 1 botc 0
+    mos $lvt xin2_right      $col(5) $pair w 15 l 4 nf 2 topc 1 botc 0
+    mos $lvt xin1_right      $col(7) $pair w 15 l 4 nf 2 topc 0 botc 1
+    mos $lvt xin_dummy_right [expr {$col(8) + 2.145}] $pair w 15 l 4 nf 1 topc 0 botc 1
+
+    # pair gates
+    box_paint m1 [expr {$col(0) + 0.165}] [expr {$pair - 7.935}] [expr {$col(8) - 0.165}] [expr {$pair - 7.705}]
+    box_paint m1 [expr {$col(2) + 0.165}] [expr {$pair + 7.705}] [expr {$col(6) - 0.165}] [expr {$pair + 7.935}]
+    box_paint m1 [expr {$col(-1) - 0.115}] [expr {$pair - 7.935}] [expr {$col(-1) + 0.3}] [expr {$pair - 7.3}]
+    box_paint m1 [expr {$col(9) - 0.3}] [expr {$pair - 7.935}] [expr {$col(9) + 0.115}] [expr {$pair - 7.3}]
+
+    # common source and its well
+    foreach k {-1 0 2 4 6 8 9} {
+        via1 $col($k) [expr {$pair + 5.0}]
+    }
+    box_paint m2 [expr {$col(-1) - 0.13}] [expr {$pair + 4.82}] [expr {$col(9) + 0.13}] [expr {$pair + 5.18}]
+    foreach k {-1 0 8 9} {
+        box_paint m1 [expr {$col($k) - 0.115}] [expr {$pair + 7.4}] [expr {$col($k) + 0.115}] [expr {$pair + 8.62}]
+    }
+    tap nwell [expr {$col(-1) - 0.3}] [expr {$col(9) + 0.3}] [expr {$pair + 8.505}]
+    box_paint nwell [expr {$col(-1) - 0.6}] [expr {$pair - 8.8}] [expr {$col(9) + 0.6}] [expr {$pair + 8.95}]
+
+    # second well tap under the gate row keeps every finger within 15 um of
+    # a tap (LU.3); li only, tied through the dummies' gate straps
+    tap nwell [expr {$col(-1) - 0.3}] [expr {$col(9) + 0.3}] [expr {$pair - 8.395}] 0
+    foreach k {-1 9} {
+        box_paint m1 [expr {$col($k) - 0.115}] [expr {$pair - 8.54}] [expr {$col($k) + 0.115}] [expr {$pair - 7.8}]
+        contact $col($k) [expr {$pair - 8.395}]
+    }
+
+    # pair drains, n1 joined inside the row
+    foreach k {1 3 5 7} {
+        via1 $col($k) [expr {$pair - 6.5}]
+    }
+    box_paint m2 [expr {$col(3) - 0.13}] [expr {$pair - 6.68}] [expr {$col(5) + 0.13}] [expr {$pair - 6.32}]
+
+    # drains down their columns to the cascodes
+    foreach k {1 3 5 7} {
+        riser $col($k) [expr {$pair - 6.5}] $cascode
+    }
+
+    # d1 across the columns and down to the mirror gates
+    set gate_riser [expr {$col(4) + 1.0}]
+    box_paint m1 [expr {$col(1) - 0.18}] [expr {$pair - 8.75}] [expr {$col(7) + 0.18}] [expr {$pair - 8.45}]
+    via1 $col(1) [expr {$pair - 8.6}]
+    via1 $col(7) [expr {$pair - 8.6}]
+    riser $gate_riser [expr {$pair - 8.6}] [expr {$mirror - 1.525}]
+
+    # cascodes, A = xc1, B = xc2, D A B B A D, one unit per column
+    foreach k {-1 1 3 5 7 9} name {xc_dummy_left xc1_left xc2_left xc2_right xc1_right xc_dummy_right} {
+        mos $nmos $name [expr {$col($k) + 0.645}] $cascode w 2 l 1 nf 1 topc 1 botc 0
+    }
+    box_paint m1 [expr {$col(1) + 0.165}] [expr {$cascode + 1.16}] [expr {$col(7) + 1.125}] [expr {$cascode + 1.39}]
+
+    # cascode sources over to the mirror drains
+    foreach k {1 3 5 7} {
+        set source [expr {$col($k) + 1.29}]
+        box_paint m1 [expr {$source - 0.115}] [expr {$cascode - 1.45}] [expr {$source + 0.115}] [expr {$cascode - 0.9}]
+        box_paint m1 [expr {$col($k) - 0.115}] [expr {$cascode - 1.45}] [expr {$source + 0.115}] [expr {$cascode - 1.22}]
+        box_paint m1 [expr {$col($k) - 0.115}] [expr {$mirror + 1.1}] [expr {$col($k) + 0.115}] [expr {$cascode - 1.22}]
+    }
+
+    # each of s1 and s2 joins its two columns on li under the tap
+    set s1 [expr {$cascode - 1.845}]
+    set s2 [expr {$cascode - 2.185}]
+    box_paint li [expr {$col(1) - 0.085}] [expr {$s1 - 0.085}] [expr {$col(7) + 0.085}] [expr {$s1 + 0.085}]
+    box_paint li [expr {$col(3) - 0.085}] [expr {$s2 - 0.085}] [expr {$col(5) + 0.085}] [expr {$s2 + 0.085}]
+    foreach k {1 7} {
+        contact $col($k) $s1
+    }
+    foreach k {3 5} {
+        contact $col($k) $s2
+    }
+
+    # cascode dummies tied to VSS
+    foreach k {-1 9} {
+        box_paint m1 [expr {$col($k) - 0.115}] [expr {$cascode - 1.65}] [expr {$col($k) + 1.405}] [expr {$cascode + 1.39}]
+        contact [expr {$col($k) + 0.645}] [expr {$cascode - 1.505}]
+    }
+
+    # mirror load, A = xm1, B = xm2, D A A B B B B A A D
+    mos $nmos xm_dummy_left  [expr {$col(-1) + 2.145}] $mirror w 2.5 l 4 nf 1 topc 0 botc 1
+    mos $nmos xm1_left       $col(1) $mirror w 2.5 l 4 nf 2 topc 0 botc 1
+    mos $nmos xm2_left       $col(3) $mirror w 2.5 l 4 nf 2 topc 0 botc 1
+    mos $nmos xm2_right      $col(5) $mirror w 2.5 l 4 nf 2 topc 0 botc 1
+    mos $nmos xm1_right      $col(7) $mirror w 2.5 l 4 nf 2 topc 0 botc 1
+    mos $nmos xm_dummy_right [expr {$col(8) + 2.145}] $mirror w 2.5 l 4 nf 1 topc 0 botc 1
+    box_paint m1 [expr {$col(0) + 0.165}] [expr {$mirror - 1.64}] [expr {$col(8) - 0.165}] [expr {$mirror - 1.41}]
+    box_paint m1 [expr {$col(-1) - 0.115}] [expr {$mirror - 1.64}] [expr {$col(-1) + 0.3}] [expr {$mirror - 1.0}]
+    box_paint m1 [expr {$col(9) - 0.3}] [expr {$mirror - 1.64}] [expr {$col(9) + 0.115}] [expr {$mirror - 1.0}]
+
+    # substrate tap between cascodes and mirror, li only so the sources cross it
+    tap psub [expr {$col(-1) - 0.5}] [expr {$col(9) + 1.8}] [expr {$cascode - 1.505}] 0
+    foreach k {-1 0 2 4 6 8 9} {
+        box_paint m1 [expr {$col($k) - 0.115}] [expr {$mirror + 1.1}] [expr {$col($k) + 0.115}] [expr {$cascode - 1.36}]
+        contact $col($k) [expr {$cascode - 1.505}]
+    }
+
+    # tail, eight fingers between dummies at the right end of the block
+    for {set j -1} {$j <= 9} {incr j} {
+        set strip($j) [expr {$col(9) - (9 - $j) * 2.29}]
+    }
+    mos $pmos xt_dummy_left  [expr {$strip(-1) + 1.145}] $tail w 2 l 2 nf 1 topc 1 botc 0
+    mos $pmos xt             $strip(4) $tail w 2 l 2 nf 8 topc 0 botc 1
+    mos $pmos xt_dummy_right [expr {$strip(8) + 1.145}] $tail w 2 l 2 nf 1 topc 1 botc 0
+    box_paint m1 [expr {$strip(0) + 0.165}] [expr {$tail - 1.435}] $right [expr {$tail - 1.205}]
+    foreach j {0 2 4 6 8} {
+        box_paint m1 [expr {$strip($j) - 0.115}] [expr {$tail + 0.9}] [expr {$strip($j) + 0.115}] [expr {$tail + 1.97}]
+    }
+    box_paint m1 [expr {$strip(-1) - 0.115}] [expr {$tail + 0.9}] [expr {$strip(0) + 0.115}] [expr {$tail + 1.97}]
+    box_paint m1 [expr {$strip(8) - 0.115}] [expr {$tail + 0.9}] [expr {$strip(9) + 0.115}] [expr {$tail + 1.97}]
+    foreach j {1 3 5 7} {
+        via1 $strip($j) $tail
+    }
+    box_paint m2 [expr {$strip(1) - 0.13}] [expr {$tail - 0.18}] [expr {$strip(7) + 0.13}] [expr {$tail + 0.18}]
+    riser $strip(1) $tail [expr {$pair + 8.505}]
+    riser $strip(7) $tail [expr {$pair + 8.505}]
+    tap nwell [expr {$strip(-1) - 0.4}] $right [expr {$tail + 1.855}]
+    box_paint nwell [expr {$strip(-1) - 0.6}] [expr {$tail - 1.55}] [expr {$right + 0.2}] [expr {$tail + 2.3}]
+
+    # terminals
+    dict set terminals VIN   [list [terminal [expr {$col(9) + 1.0}] [expr {$tail + 1.855}]]]
+    dict set terminals VSS   [list [terminal [expr {$col(-1) + 0.645}] $cascode] \
+                                   [terminal [expr {$col(9) + 0.645}] $cascode]]
+    dict set terminals VREF  [list [terminal $col(4) [expr {$pair + 7.82}]]]
+    dict set terminals FB    [list [terminal $col(2) [expr {$pair - 7.82}]]]
+    dict set terminals N1    [list [terminal $col(4) [expr {$pair - 6.5}] 0]]
+    dict set terminals PBIAS [list [terminal [expr {$col(9) + 1.0}] [expr {$tail - 1.32}]]]
+    dict set terminals NCAS  [list [terminal [expr {$col(6) + 0.645}] [expr {$cascode + 1.275}]]]
+    dict set terminals bbox  [list $x0 $y0 [um [expr {$col(9) + 2.7}]] [um [expr {$tail + 3.0}]]]
+    return $terminals
+}
+
+# ---------------------------------------------------------------------------
+# Bias
+# ---------------------------------------------------------------------------
+
+# The PMOS row sits 7.3 um above the origin, as the stage 1 tail row sits
+# 28.5 um above its own, so that the PBIAS units line up with the tail.
+# The NMOS row brings every net up on metal 2 to three metal 1 tracks
+# between the two rows.
+proc draw_bias {x0 y0} {
+    set pmos sky130_fd_pr__pfet_01v8
+    set nmos sky130_fd_pr__nfet_01v8
+
+    set row    [expr {$y0 + 7.3}]
+    set ncas   [expr {$row - 2.0}]
+    set enbd   [expr {$row - 2.5}]
+    set nbias  [expr {$row - 3.0}]
+    set pads   [expr {$row - 3.6}]
+    set top    [expr {$row - 3.875}]
+    set ground [expr {$top - 2.5}]
+
+    # PBIAS units, D pd | cp D, at the tail pitch
+    set strip(0) [expr {$x0 + 1.4}]
+    set strip(1) [expr {$strip(0) + 2.29}]
+    set strip(2) [expr {$strip(1) + 2.29}]
+    set strip(3) [expr {$strip(2) + 1.0}]
+    set strip(4) [expr {$strip(3) + 2.29}]
+    set strip(5) [expr {$strip(4) + 2.29}]
+    mos $pmos xpd_dummy [expr {$strip(0) + 1.145}] $row w 2 l 2 nf 1 topc 1 botc 0
+    mos $pmos xpd       [expr {$strip(1) + 1.145}] $row w 2 l 2 nf 1 topc 0 botc 1
+    mos $pmos xcp       [expr {$strip(3) + 1.145}] $row w 2 l 2 nf 1 topc 0 botc 1
+    mos $pmos xcp_dummy [expr {$strip(4) + 1.145}] $row w 2 l 2 nf 1 topc 1 botc 0
+    set clamp [expr {$strip(5) + 1.8}]
+    mos $pmos xpc $clamp $row w 1 l 0.35 nf 1 topc 0 botc 1
+
+    # PBIAS gate line, diode drain onto it, clamp drain over on metal 2
+    box_paint m1 [expr {$x0 + 0.7}] [expr {$row - 1.435}] [expr {$strip(5) + 0.9}] [expr {$row - 1.205}]
+    box_paint m1 [expr {$strip(2) - 0.115}] [expr {$row - 1.3}] [expr {$strip(2) + 0.115}] [expr {$row - 0.9}]
+    via1 [expr {$clamp - 0.32}] $row
+    box_paint m2 [expr {$clamp - 1.45}] [expr {$row - 0.18}] [expr {$clamp - 0.19}] [expr {$row + 0.18}]
+    riser [expr {$clamp - 1.3}] $row [expr {$row - 1.32}]
+
+    # VIN strips and dummies up to the well tap
+    box_paint m1 [expr {$strip(0) - 0.115}] [expr {$row + 0.9}] [expr {$strip(1) + 0.115}] [expr {$row + 1.97}]
+    box_paint m1 [expr {$strip(4) - 0.115}] [expr {$row + 0.9}] [expr {$strip(5) + 0.115}] [expr {$row + 1.97}]
+    box_paint m1 [expr {$clamp + 0.205}] [expr {$row + 0.4}] [expr {$clamp + 0.435}] [expr {$row + 1.97}]
+    tap nwell [expr {$strip(0) - 0.4}] [expr {$clamp + 0.9}] [expr {$row + 1.855}]
+    box_paint nwell [expr {$strip(0) - 0.6}] [expr {$row - 1.55}] [expr {$clamp + 1.1}] [expr {$row + 2.3}]
+
+    # xcp drain down to the NCAS track
+    riser $strip(3) $row $ncas
+
+    # NBIAS diode and PBIAS sink, VSS nd NBIAS nd VSS pn PBIAS pn VSS
+    for {set i 0} {$i <= 4} {incr i} {
+        set chain($i) [expr {$x0 + 1.2 + $i * 2.29}]
+    }
+    mos $nmos xnd $chain(1) [expr {$top - 1.0}] w 2 l 2 nf 2 topc 1 botc 0
+    mos $nmos xpn $chain(3) [expr {$top - 1.0}] w 2 l 2 nf 2 topc 1 botc 0
+    box_paint m1 [expr {$chain(0) + 0.165}] [expr {$pads - 0.115}] [expr {$chain(4) - 0.165}] [expr {$pads + 0.115}]
+    riser $chain(1) [expr {$top - 1.0}] $pads
+    box_paint m1 [expr {$chain(0) + 0.85}] $pads [expr {$chain(0) + 1.15}] $nbias
+    riser $chain(3) [expr {$top - 1.0}] [expr {$row - 1.32}]
+
+    # NBIAS clamp
+    set gate [expr {$chain(4) + 1.3}]
+    mos $nmos xnc $gate [expr {$top - 1.0}] w 2 l 0.15 nf 1 topc 1 botc 0
+    riser $gate $pads $enbd
+    box_paint m1 [expr {$gate + 0.105}] [expr {$top - 1.15}] [expr {$gate + 0.9}] [expr {$top - 0.85}]
+    riser [expr {$gate + 0.75}] [expr {$top - 1.0}] $nbias
+    set vss_strips [list $chain(0) $chain(2) $chain(4) [expr {$gate - 0.22}]]
+    set vss_bottoms [list [expr {$top - 2.0}] [expr {$top - 2.0}] [expr {$top - 2.0}] [expr {$top - 2.0}]]
+
+    # IBIAS switch
+    set switch [expr {$gate + 2.6}]
+    mos $nmos xsw $switch [expr {$top - 0.5}] w 1 l 0.5 nf 1 topc 1 botc 0
+    box_paint m1 [expr {$switch + 0.28}] [expr {$top - 0.65}] [expr {$switch + 1.05}] [expr {$top - 0.35}]
+    riser [expr {$switch + 0.9}] [expr {$top - 0.5}] $nbias
+    box_paint m1 [expr {$switch - 1.05}] [expr {$top - 0.65}] [expr {$switch - 0.28}] [expr {$top - 0.35}]
+    riser $switch $pads [expr {$row - 1.3}]
+
+    # NCAS replica, NCAS ct ncasb cb VSS, and its clamp apart: the clamp's
+    # widened gate contact is too close to a shared strip
+    set replica(0) [expr {$switch + 2.0}]
+    set replica(1) [expr {$replica(0) + 1.29}]
+    set replica(2) [expr {$replica(1) + 10.29}]
+    set replica(3) [expr {$replica(2) + 1.22}]
+    mos $nmos xct [expr {$replica(0) + 0.645}] [expr {$top - 0.5}] w 1 l 1 nf 1 topc 1 botc 0
+    mos $nmos xcb [expr {$replica(1) + 5.145}] [expr {$top - 0.5}] w 1 l 10 nf 1 topc 1 botc 0
+    mos $nmos xcc [expr {$replica(3) - 0.22}] [expr {$top - 0.5}] w 1 l 0.15 nf 1 topc 1 botc 0
+    box_paint m1 [expr {$replica(0) - 0.115}] [expr {$pads - 0.115}] [expr {$replica(2) - 0.165}] [expr {$pads + 0.115}]
+    box_paint m1 [expr {$replica(0) - 0.115}] [expr {$top - 0.2}] [expr {$replica(0) + 0.115}] $pads
+    riser [expr {$replica(0) + 0.645}] $pads $ncas
+    riser [expr {$replica(3) - 0.22}] $pads $enbd
+    box_paint m1 [expr {$replica(3) + 0.105}] [expr {$top - 0.65}] [expr {$replica(3) + 0.9}] [expr {$top - 0.35}]
+    riser [expr {$replica(3) + 0.75}] [expr {$top - 0.5}] $ncas
+    lappend vss_strips $replica(2) [expr {$replica(3) - 0.44}]
+    lappend vss_bottoms [expr {$top - 1.0}] [expr {$top - 1.0}]
+
+    # tracks between the rows
+    box_paint m1 [expr {$strip(3) - 0.18}] [expr {$ncas - 0.13}] [expr {$replica(3) + 0.93}] [expr {$ncas + 0.13}]
+    box_paint m1 [expr {$gate - 0.18}] [expr {$enbd - 0.13}] [expr {$replica(3) - 0.04}] [expr {$enbd + 0.13}]
+    box_paint m1 [expr {$chain(0) + 0.85}] [expr {$nbias - 0.13}] [expr {$switch + 1.08}] [expr {$nbias + 0.13}]
+
+    # substrate tap under the row
+    tap psub [expr {$x0 + 0.8}] [expr {$replica(3) + 1.2}] $ground 0
+    foreach x $vss_strips bottom $vss_bottoms {
+        box_paint m1 [expr {$x - 0.115}] [expr {$bottom + 0.1}] [expr {$x + 0.115}] [expr {$ground + 0.145}]
+        contact $x $ground
+    }
+
+    # terminals
+    dict set terminals VIN   [list [terminal [expr {$strip(3) - 0.5}] [expr {$row + 1.855}]]]
+    dict set terminals VSS   [list [terminal $replica(2) $ground]]
+    dict set terminals IBIAS [list [terminal [expr {$switch - 0.9}] [expr {$top - 0.5}]]]
+    dict set terminals ENF   [list [terminal $switch [expr {$row - 1.3}] 0]]
+    dict set terminals ENBD  [list [terminal [expr {$replica(0) + 3.0}] $enbd]]
+    dict set terminals END   [list [terminal $clamp [expr {$row - 0.82}]]]
+    dict set terminals PBIAS [list [terminal $strip(1) [expr {$row - 1.32}]]]
+    dict set terminals NBIAS [list [terminal $chain(2) $nbias]]
+    dict set terminals NCAS  [list [terminal [expr {$replica(0) + 5.0}] $ncas]]
+    dict set terminals bbox  [list $x0 $y0 [um [expr {$replica(3) + 1.9}]] [um [expr {$row + 3.0}]]]
+    return $terminals
+}
+
 # ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
@@ -41,7 +395,13 @@ file mkdir build/mag
 cd build/mag
 load ea_core -force
 
-place sky130_fd_pr__pfet_01v8_lvt xin1 0 0 w 15 l 4 nf 4 guard 1
+# bias to the right of stage 1, PBIAS units in line with the tail
+set stage1 [draw_stage1 0 0]
+set bias   [draw_bias [lindex [dict get $stage1 bbox] 2] 21.2]
+join3 [lindex [dict get $stage1 PBIAS] 0] [lindex [dict get $bias PBIAS] 0]
+join3 [lindex [dict get $stage1 NCAS] 0]  [lindex [dict get $bias NCAS] 0]
+join3 [lindex [dict get $stage1 VIN] 0]   [lindex [dict get $bias VIN] 0]
+join3 [lindex [dict get $stage1 VSS] 1]   [lindex [dict get $bias VSS] 0]
 
 select top cell
 writeall force
