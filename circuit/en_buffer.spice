@@ -4,7 +4,8 @@
 .subckt en_buffer VIN VSS EN VIN_OK ENF ENBF END ENBD
 
 * Every PMOS in this cell has L of 0.35 um or more, because pfet_01v8 at
-* 0.15 um leaks about 57 nA/um at ff, 85 C, against the shutdown budget.
+* 0.15 um leaks too much at ff, 85 C for the shutdown budget (the pass
+* device alone at 0.15 um puts the shutdown bench at 4.4 uA).
 
 * input gate, ENBF = NOT(EN and VIN_OK), so a low supply acts as EN low
 xinp  ENBF   EN     VIN  VIN  sky130_fd_pr__pfet_01v8  w=1     l=0.35  ad=0.29    as=0.29    pd=2.58  ps=2.58  $ low leakage L

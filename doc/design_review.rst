@@ -35,9 +35,9 @@ The table lists every finding in the order in which it was raised.
    * - S2
      - n1 rises above the window that keeps stage 1 in gain at ss_cold.
      - serious
-     - M9 at half the mirror load's current density with 40 kOhm of
-       res_high_po degeneration, so n1 sits within about 30 mV of the
-       mirror's diode node.
+     - M9, an nfet_01v8_lvt of 10/4 um, with 80 kOhm of res_high_po
+       degeneration. At ss_cold and 1.62 V, n1 sits at 0.750 V at 0.1 mA
+       and 0.717 V at 2 mA (load bench at ss_cold, schematic).
      - the load bench prints n1 at 0.1 and 2 mA; rows vout_every_corner and
        load_regulation.
    * - S3
@@ -67,7 +67,7 @@ The table lists every finding in the order in which it was raised.
        load.
      - serious
      - Loop designed and measured with current-sink loads. Cd 29 pF and
-       Rc near 12 kOhm, with M10 and M11 at L of 0.5 um to raise the
+       Rc near 12 kOhm, with M10 and M11 at L of 0.25 um to raise the
        R2 Cd pole.
      - rows phase_margin and loop_no_conditional at every corner.
    * - S7
@@ -75,14 +75,15 @@ The table lists every finding in the order in which it was raised.
      - serious
      - The IBIAS switch closes first and the clamps release after a
        transistor-level delay in the EN buffer.
-     - row wakeup, whose bench starts after 2 us of power-down and prints
+     - row wakeup, whose bench starts after 3 us of power-down and prints
        the peak VOUT; bench bias prints the NBIAS peak at wake-up.
    * - S8
      - PSRR at 1 kHz relies on stage 2 gain that is lost when M12 leaves
        saturation at ss_cold.
      - serious
-     - The pass device is wide enough to hold the gate near 0.4 V at 2 mA,
-       1.62 V, ss_cold, and M12 runs in weak inversion.
+     - The pass device is wide enough to hold the gate near 0.39 V at 2 mA,
+       1.62 V, ss_cold, where M12's VDS of 0.387 V stands well above its
+       VDSAT of 0.063 V (psrr bench at ss_cold, schematic).
      - row psrr_1k at ss_cold; the psrr bench prints M12's VDS.
    * - S9
      - The shutdown bench counted the bias mirror's reference leg.
