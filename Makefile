@@ -3,10 +3,13 @@
 # ---------------------------------------------------------------------------
 
 CONFIG  := signoff/nevis_rail.toml
+CORE    := signoff/ea_core.toml
 SIM     := signoff sim $(CONFIG)
 PYTHON  ?= python3
+KPYTHON ?= $(or $(PYTHON_EXE),python3)
+MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test pytest signoff crossings clean
+.PHONY: typ test pytest layout picture signoff crossings clean
 
 # typical corner, DC sweeps, loop gain, supply rejection, wake-up
 typ:
@@ -17,14 +20,28 @@ typ:
 	$(SIM) wakeup --corner tt
 
 # project test command
-test: pytest signoff
+test: pytest layout signoff
+
+# drawn core, build/ea_core.gds
+layout: build/ea_core.gds
+
+build/ea_core.gds: layout/ea_core.tcl
+	@mkdir -p build
+	@rm -f $@
+	$(MAGIC) layout/ea_core.tcl > build/magic.log 2>&1 || { cat build/magic.log; exit 1; }
+	@test -s $@ || { cat build/magic.log; echo "layout: $@ was not written"; exit 1; }
+
+# picture of the drawn core for the README
+picture: build/ea_core.gds
+	$(KPYTHON) scripts/plot_layout.py build/ea_core.gds doc/img/ea_core_layout.png
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
+	signoff run $(CORE)
 	signoff run $(CONFIG)
 
 # runs outside CI, each process at the other end of the temperature and

@@ -37,10 +37,11 @@ if abs(v(VOUT) - 1.2) > 0.1
   echo "Error: VOUT is more than 100 mV from 1.2 V at the operating point, so the loop is not regulating"
   quit 1
 end
+
+* M12's source is VSS, so its VDS is the gate voltage. Its VDSAT is a device
+* probe, which the extracted core renumbers, so it is read on the schematic.
 let m12_vds = v(xdut.gate)
 set m12_vds = "$&m12_vds"
-let m12_vdsat = @m.xdut.xcore.xs2.xm12a.msky130_fd_pr__nfet_01v8[vdsat]
-set m12_vdsat = "$&m12_vdsat"
 
 * rejection, VIN has unit amplitude
 ac dec 20 100 100k
@@ -57,7 +58,6 @@ end
 echo "psrr_1k_db = $&gain_1k"
 echo "psrr_10k_db = $&gain_10k"
 echo "m12_vds_v = $m12_vds"
-echo "m12_vdsat_v = $m12_vdsat"
 .endc
 
 .end
