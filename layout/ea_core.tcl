@@ -573,6 +573,159 @@ proc draw_damping {x0 y0} {
 }
 
 # ---------------------------------------------------------------------------
+# Stage 2: class-A devices, Rs, M9 and the M10/M11 mirror
+# ---------------------------------------------------------------------------
+
+# Rs fills the left of the block as one snake from the kit's generator, so
+# it extracts as one resistor with two heads. The sink row runs along the
+# bottom, with M9 and the mirror's well side by side above it. The right
+# side is left free for the fast path.
+proc draw_stage2 {x0 y0} {
+    set pmos sky130_fd_pr__pfet_01v8
+    set nmos sky130_fd_pr__nfet_01v8
+    set lvt  sky130_fd_pr__nfet_01v8_lvt
+
+    set sink    [expr {$y0 + 3.0}]
+    set ground  [expr {$sink + 2.855}]
+    set rail    [expr {$y0 + 6.6}]
+    set row     [expr {$y0 + 9.0}]
+    set well    [expr {$row + 2.005}]
+    set gate9   [expr {$y0 + 9.2}]
+    set source9 [expr {$gate9 - 2.8}]
+    set x9      [expr {$x0 + 25.2}]
+    set xc      [expr {$x9 + 9.0}]
+    set switch  [expr {$x0 + 21.5}]
+    set pullup  [expr {$xc + 5.0}]
+    set link    [expr {$xc + 3.8}]
+    set jog     [expr {$xc + 4.4}]
+    set column  [expr {$xc + 6.8}]
+    for {set j 0} {$j <= 10} {incr j} {
+        set strip($j) [expr {$column + ($j - 8) * 2.29}]
+    }
+    for {set j 0} {$j <= 12} {incr j} {
+        set pstrip($j) [expr {$xc + ($j - 6) * 0.54}]
+    }
+    set right [expr {$strip(10) + 1.1}]
+
+    # Rs, s9 at the left head and sw at the right
+    # Magic extracts the snake's bends short: legs of 10.5 um gave 166.05 um,
+    # outside LVS's 1 %, so the legs are drawn 10.62 um for 167.97 um.
+    set rx [expr {$x0 + 9.95}]
+    set ry [expr {$y0 + 7.72}]
+    place sky130_fd_pr__res_high_po_0p69 xrs [um $rx] [um $ry] w 0.69 l 10.62 nx 16 guard 1 snake 1
+    set head  [expr {$ry - 5.51}]
+    set left  [expr {$rx - 8.775}]
+    set headr [expr {$rx + 8.775}]
+    set ring  [expr {$rx + 9.685}]
+
+    # sink, D 8 x M12 D on one diffusion, NBIAS along the bottom
+    mos $nmos xm12_dummy_left  [expr {$strip(0) + 1.145}] $sink w 4 l 2 nf 1 topc 1 botc 0
+    mos $nmos xm12             $strip(5) $sink w 4 l 2 nf 8 topc 0 botc 1
+    mos $nmos xm12_dummy_right [expr {$strip(9) + 1.145}] $sink w 4 l 2 nf 1 topc 1 botc 0
+    box_paint m1 [expr {$strip(0) - 0.5}] [expr {$sink - 2.39}] [expr {$strip(10) + 0.5}] [expr {$sink - 2.16}]
+    foreach j {3 5 7} {
+        box_paint m1 [expr {$strip($j) - 0.115}] [expr {$sink + 1.9}] [expr {$strip($j) + 0.115}] [expr {$ground + 0.115}]
+    }
+    box_paint m1 [expr {$strip(0) - 0.115}] [expr {$sink + 1.9}] [expr {$strip(1) + 0.115}] [expr {$ground + 0.115}]
+    box_paint m1 [expr {$strip(9) - 0.115}] [expr {$sink + 1.9}] [expr {$strip(10) + 0.115}] [expr {$ground + 0.115}]
+    foreach j {2 4 6 8} {
+        via1 $strip($j) $sink
+    }
+    box_paint m2 [expr {$strip(2) - 0.13}] [expr {$sink - 0.18}] [expr {$right - 0.2}] [expr {$sink + 0.18}]
+    tap psub [expr {$switch - 0.3}] [expr {$strip(10) + 0.4}] $ground
+
+    # power-down switch under M9, sw on the left strip
+    mos $nmos xsw $switch $sink w 2 l 0.5 nf 1 topc 0 botc 1
+    box_paint m1 [expr {$switch + 0.28}] [expr {$sink + 0.9}] [expr {$switch + 0.51}] [expr {$ground + 0.115}]
+    box_paint m1 [expr {$headr - 0.115}] [expr {$head - 0.115}] [expr {$switch - 0.28}] [expr {$head + 0.115}]
+    contact $headr $head
+
+    # s9 from the far head along the bottom of Rs
+    contact $left $head
+    via1 $left $head
+    box_paint m2 [expr {$left - 0.13}] [expr {$head - 0.13}] [expr {$x0 + 20.45}] [expr {$head + 0.13}]
+    box_paint m2 [expr {$x0 + 20.15}] [expr {$head - 0.13}] [expr {$x0 + 20.45}] $source9
+    via1 [expr {$x0 + 20.3}] $source9
+
+    # ring tied to the sink's tap
+    contact $ring $ground
+    box_paint m1 [expr {$ring - 0.115}] [expr {$ground - 0.115}] [expr {$switch}] [expr {$ground + 0.115}]
+
+    # M9, sources joined under the device
+    mos $lvt xm9 $x9 $gate9 w 5 l 4 nf 2 topc 1 botc 0
+    box_paint m1 [expr {$x0 + 20.15}] [expr {$source9 - 0.115}] [expr {$x9 + 4.405}] [expr {$source9 + 0.115}]
+    foreach dx {-4.29 4.29} {
+        box_paint m1 [expr {$x9 + $dx - 0.115}] [expr {$source9 - 0.115}] [expr {$x9 + $dx + 0.115}] [expr {$gate9 - 2.4}]
+    }
+    box_paint m1 [expr {$x9 - 4.125}] [expr {$gate9 + 2.66}] [expr {$x9 + 4.125}] [expr {$gate9 + 2.89}]
+
+    # mirror, D B B A B B D with A = M10 and B = M11, two fingers a unit
+    mos $pmos xm11_dummy_left  [expr {$xc - 2.97}] $row w 2 l 0.25 nf 1 topc 1 botc 0
+    mos $pmos xm11a            $pstrip(2)  $row w 2 l 0.25 nf 2
+    mos $pmos xm11b            $pstrip(4)  $row w 2 l 0.25 nf 2
+    mos $pmos xm10             $pstrip(6)  $row w 2 l 0.25 nf 2
+    mos $pmos xm11c            $pstrip(8)  $row w 2 l 0.25 nf 2
+    mos $pmos xm11d            $pstrip(10) $row w 2 l 0.25 nf 2
+    mos $pmos xm11_dummy_right [expr {$xc + 2.97}] $row w 2 l 0.25 nf 1 topc 0 botc 1
+
+    # source, drain and diode buses on metal 2
+    foreach j {0 1 3 5 7 9 11 12} {
+        via1 $pstrip($j) [expr {$row + 0.55}]
+    }
+    foreach j {2 4 8 10} {
+        via1 $pstrip($j) [expr {$row - 0.55}]
+    }
+    via1 $pstrip(6) $row
+    box_paint m2 [expr {$pstrip(0) - 0.13}] [expr {$row + 0.37}] [expr {$pstrip(12) + 0.13}] [expr {$row + 0.73}]
+    box_paint m2 [expr {$pstrip(2) - 0.13}] [expr {$row - 0.73}] [expr {$jog + 0.15}] [expr {$row - 0.37}]
+    box_paint m2 [expr {$x9 - 0.13}] [expr {$row - 0.13}] [expr {$link + 0.13}] [expr {$row + 0.13}]
+    via1 $x9 $row
+    via1 $link $row
+
+    # d9 gate lines, top and bottom, joined round the right end
+    box_paint m1 [expr {$xc - 2.035}] [expr {$row + 1.205}] [expr {$link + 0.115}] [expr {$row + 1.435}]
+    box_paint m1 [expr {$xc - 2.575}] [expr {$row - 1.435}] [expr {$xc + 2.035}] [expr {$row - 1.205}]
+    box_paint m1 [expr {$xc + 1.745}] [expr {$row - 2.015}] [expr {$xc + 2.035}] [expr {$row - 1.205}]
+    box_paint m1 [expr {$xc + 1.745}] [expr {$row - 2.015}] [expr {$link + 0.115}] [expr {$row - 1.785}]
+    box_paint m1 [expr {$link - 0.115}] [expr {$row - 2.015}] [expr {$link + 0.115}] [expr {$row + 1.435}]
+
+    # dummies to VIN
+    box_paint m1 [expr {$pstrip(0) - 0.115}] [expr {$row + 0.9}] [expr {$pstrip(1) + 0.115}] [expr {$well + 0.115}]
+    box_paint m1 [expr {$xc + 3.0}] [expr {$row - 1.435}] [expr {$pstrip(12) + 0.115}] [expr {$row - 0.9}]
+
+    # pull-up, VIN up to the tap and GATE over to the sink column
+    mos $pmos xpu $pullup $row w 1 l 0.15 nf 1 topc 0 botc 1
+    box_paint m1 [expr {$pullup - 0.335}] [expr {$row + 0.4}] [expr {$pullup - 0.105}] [expr {$well + 0.115}]
+    via1 [expr {$pullup + 0.22}] [expr {$row + 0.2}]
+    box_paint m2 [expr {$jog - 0.15}] [expr {$row - 0.73}] [expr {$jog + 0.15}] [expr {$row + 0.33}]
+    box_paint m2 [expr {$jog - 0.15}] [expr {$row + 0.07}] [expr {$column + 0.15}] [expr {$row + 0.33}]
+    box_paint m2 [expr {$column - 0.15}] $sink [expr {$column + 0.15}] [expr {$row + 1.6}]
+
+    # well and its tap
+    tap nwell [expr {$x9 + 5.3}] [expr {$pullup + 0.6}] $well
+    box_paint nwell [expr {$x9 + 5.0}] [expr {$row - 1.6}] [expr {$pullup + 0.9}] [expr {$well + 0.45}]
+
+    # END from the pull-up's gate to the switch's gate
+    via1 $pullup [expr {$row - 0.82}]
+    via1 $switch [expr {$sink - 1.275}]
+    box_paint m2 [expr {$pullup - 0.15}] [expr {$rail - 0.15}] [expr {$pullup + 0.15}] [expr {$row - 0.82}]
+    box_paint m2 [expr {$switch - 0.15}] [expr {$sink - 1.275}] [expr {$switch + 0.15}] [expr {$rail + 0.15}]
+    box_paint m2 [expr {$switch - 0.15}] [expr {$rail - 0.15}] [expr {$pullup + 0.15}] [expr {$rail + 0.15}]
+
+    # terminals
+    dict set terminals VIN   [list [terminal [expr {$x9 + 5.8}] $well] [terminal [expr {$pullup - 0.22}] $well]]
+    dict set terminals VSS   [list [terminal [expr {$strip(0) + 1.2}] $ground] [terminal [expr {$strip(10) - 0.2}] $ground]]
+    dict set terminals N1    [list [terminal [expr {$x9 - 2.145}] [expr {$gate9 + 2.775}]]]
+    dict set terminals GATE  [list [terminal $column [expr {$row + 1.6}] 0] [terminal [expr {$right - 0.5}] $sink 0]]
+    dict set terminals NBIAS [list [terminal [expr {$strip(0) - 0.3}] [expr {$sink - 2.275}]] \
+                                   [terminal [expr {$strip(10) + 0.3}] [expr {$sink - 2.275}]]]
+    dict set terminals END   [list [terminal $switch $rail 0]]
+    dict set terminals d9    [list [terminal [expr {$x9 + 4.8}] $row 0]]
+    dict set terminals bbox  [list $x0 $y0 [um $right] [um [expr {$y0 + 15.2}]]]
+    return $terminals
+}
+
+# ---------------------------------------------------------------------------
 # Top cell
 # ---------------------------------------------------------------------------
 
@@ -588,6 +741,9 @@ join3 [lindex [dict get $stage1 PBIAS] 0] [lindex [dict get $bias PBIAS] 0]
 join3 [lindex [dict get $stage1 NCAS] 0]  [lindex [dict get $bias NCAS] 0]
 join3 [lindex [dict get $stage1 VIN] 0]   [lindex [dict get $bias VIN] 0]
 join3 [lindex [dict get $stage1 VSS] 1]   [lindex [dict get $bias VSS] 0]
+
+# stage 2 under the bias block; the fast path goes to its right
+set stage2 [draw_stage2 48.5 1.0]
 
 # MIM blocks side by side above the device rows
 set compensation [draw_compensation 0 40]
