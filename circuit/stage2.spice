@@ -34,7 +34,24 @@ xm12h GATE NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58
 * Rd of 12 kOhm keeps the Miller loop's two poles apart at 2 mA.
 * 29 pF puts the Rd Cd zero near 460 kHz, under the 0.1 mA crossover.
 xrd  GATE dd VSS sky130_fd_pr__res_high_po w=0.69 l=25
-xcd  dd VIN sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+* A drawn MIM unit is at most 30 um, so Cd is 16 units of 29.9 um, top
+* plates on dd and bottom plates on VIN.
+xcd0  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd1  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd2  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd3  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd4  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd5  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd6  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd7  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd8  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd9  dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd10 dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd11 dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd12 dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd13 dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd14 dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
+xcd15 dd VIN sky130_fd_pr__cap_mim_m3_1 w=29.9 l=29.9
 
 * power-down pull-up
 xpu  GATE END VIN VIN sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
