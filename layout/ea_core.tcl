@@ -106,6 +106,20 @@ proc join3 {from to} {
     box_paint m3 [expr {min($x0, $x1) - 0.15}] [expr {$y1 - 0.15}] [expr {max($x0, $x1) + 0.15}] [expr {$y1 + 0.15}]
 }
 
+# Via 2 and via 3 stacked on a metal 2 pad, with enough metal 3 between
+# them for its minimum area
+proc stack {x y} {
+    via 2 [um $x] [um $y]
+    via 3 [um $x] [um $y]
+    box_paint m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+}
+
+# Via array over a rectangle; Magic cuts it into single vias on output
+proc via_box {kind x0 y0 x1 y1} {
+    box values [um $x0]um [um $y0]um [um $x1]um [um $y1]um
+    sky130::via${kind}_draw
+}
+
 # ---------------------------------------------------------------------------
 # Stage 1
 # ---------------------------------------------------------------------------
@@ -729,6 +743,11 @@ proc draw_stage2 {x0 y0} {
 # Top cell
 # ---------------------------------------------------------------------------
 
+# x and y of a block's terminal
+proc at {terminals net {index 0}} {
+    return [lrange [lindex [dict get $terminals $net] $index] 1 2]
+}
+
 file delete -force build/mag
 file mkdir build/mag
 cd build/mag
@@ -738,9 +757,7 @@ load ea_core -force
 set stage1 [draw_stage1 0 0]
 set bias   [draw_bias [lindex [dict get $stage1 bbox] 2] 21.2]
 join3 [lindex [dict get $stage1 PBIAS] 0] [lindex [dict get $bias PBIAS] 0]
-join3 [lindex [dict get $stage1 NCAS] 0]  [lindex [dict get $bias NCAS] 0]
 join3 [lindex [dict get $stage1 VIN] 0]   [lindex [dict get $bias VIN] 0]
-join3 [lindex [dict get $stage1 VSS] 1]   [lindex [dict get $bias VSS] 0]
 
 # stage 2 under the bias block; the fast path goes to its right
 set stage2 [draw_stage2 48.5 1.0]
@@ -748,6 +765,227 @@ set stage2 [draw_stage2 48.5 1.0]
 # MIM blocks side by side above the device rows
 set compensation [draw_compensation 0 40]
 set damping      [draw_damping 130 40]
+
+# ---------------------------------------------------------------------------
+# Channel between the device rows and the MIM blocks
+# ---------------------------------------------------------------------------
+
+# Metal 4 tracks, y0 y1 x0 x1. The control inputs leave the left edge on
+# their tracks. VIN runs on above the fast path's region to Cd, 0.5 um under
+# the MIM buses because their plate columns make them wide metal 4 (met4.5b).
+set edge 96.6
+set tracks [dict create \
+    VIN   {37.8 39.8 0   135.5} \
+    END   {36.7 37.1 0    70.3} \
+    ENBD  {35.9 36.3 0   $edge} \
+    ENF   {35.1 35.5 0    61.7} \
+    IBIAS {34.3 34.7 0    59.9} \
+    VOUT  {33.5 34.0 5.5 $edge} \
+    VSS   {31.2 33.2 0    76.0}]
+dict for {net track} $tracks {
+    lassign [subst $track] y0 y1 x0 x1
+    box_paint m4 $x0 $y0 $x1 $y1
+    set mid($net) [expr {($y0 + $y1) / 2.0}]
+}
+
+# Metal 3 from a via 2 at (x, y) to a via 3 on the net's track
+proc drop {net x y {pad 1}} {
+    global mid
+    if {$pad} {
+        via 2 [um $x] [um $y]
+    }
+    via 3 [um $x] [um $mid($net)]
+    box_paint m3 [expr {$x - 0.15}] [expr {min($y, $mid($net))}] [expr {$x + 0.15}] [expr {max($y, $mid($net))}]
+}
+
+# ---------------------------------------------------------------------------
+# Compensation column
+# ---------------------------------------------------------------------------
+
+# The column left of Cc is 2.3 um wide up to Rc's plate stack, so ENBD, VIN
+# and END come down at a 0.66 um pitch and VSS stays on metal 2 below them.
+lassign [at $compensation ENBD] x y
+drop ENBD 0.5 $y
+lassign [at $compensation VIN] x y
+drop VIN 1.16 $y
+box_paint m2 0.9 [expr {$y - 0.19}] 1.3 [expr {$y + 0.19}]
+lassign [at $compensation END] x y
+drop END 1.82 $y
+box_paint m2 0.2 [expr {$mid(VSS) - 0.3}] 1.0 40.5
+stack 0.6 $mid(VSS)
+
+# VOUT from Cc's bottom-plate strip to its track
+lassign [at $compensation VOUT] x y
+box_paint m3 [expr {$x - 0.75}] $mid(VOUT) [expr {$x + 0.75}] 42.6
+via_box 3 [expr {$x - 0.65}] [expr {$mid(VOUT) - 0.2}] [expr {$x + 0.65}] [expr {$mid(VOUT) + 0.2}]
+
+# ---------------------------------------------------------------------------
+# N1, FB and VREF
+# ---------------------------------------------------------------------------
+
+# N1 comes straight down the column and crosses the channel at right angles,
+# then runs on metal 4 under stage 1's pair to M9's gate.
+set n1 12.975
+lassign [at $compensation N1] x y
+via 2 $x $y
+box_paint m3 [expr {$x - 0.15}] $n1 [expr {$x + 0.15}] $y
+via 3 $x $n1
+lassign [at $stage2 N1] x2 y2
+box_paint m4 $x [expr {$n1 - 0.17}] $x2 [expr {$n1 + 0.17}]
+stack $x2 $y2
+lassign [at $stage1 N1] x y
+via 2 25.0 $y
+box_paint m3 24.85 $y 25.15 $n1
+via 3 25.0 $n1
+
+lassign [at $stage1 FB] x y
+via 2 $x $y
+box_paint m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
+
+lassign [at $stage1 VREF] x y
+stack $x $y
+box_paint m4 0 [expr {$y - 0.2}] $x [expr {$y + 0.2}]
+
+# ---------------------------------------------------------------------------
+# Bias nets
+# ---------------------------------------------------------------------------
+
+# NCAS on metal 4 so that the bias block's own terminals can rise on metal 3
+lassign [at $stage1 NCAS] x y
+lassign [at $bias NCAS] x2 y2
+via 2 $x $y
+box_paint m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $y2
+via 3 $x $y2
+box_paint m4 $x [expr {$y2 - 0.17}] $x2 [expr {$y2 + 0.17}]
+stack $x2 $y2
+
+# PBIAS from its join on metal 4 to the fast path's edge
+lassign [at $bias PBIAS] x y
+via 3 [expr {$x - 2.8}] $y
+box_paint m4 [expr {$x - 2.8}] [expr {$y - 0.17}] $edge [expr {$y + 0.17}]
+
+# NBIAS down the left of stage 2 and along its bottom
+lassign [at $bias NBIAS] x y
+lassign [at $stage2 NBIAS] x2 y2
+via 2 $x $y
+via 2 $x2 $y2
+box_paint m3 [expr {$x - 0.15}] [expr {$y2 - 0.15}] [expr {$x + 0.15}] $y
+box_paint m3 [expr {$x - 0.15}] [expr {$y2 - 0.15}] $x2 [expr {$y2 + 0.15}]
+
+# control inputs up to their tracks; IBIAS steps left of END
+lassign [at $bias END] x y
+drop END $x $y
+lassign [at $stage2 END] x y
+drop END $x $y
+lassign [at $bias ENF] x y
+drop ENF $x $y
+lassign [at $bias ENBD] x y
+drop ENBD $x $y
+lassign [at $bias IBIAS] x y
+via 2 $x $y
+box_paint m3 [expr {$x - 1.11}] [expr {$y - 0.15}] $x [expr {$y + 0.15}]
+drop IBIAS [expr {$x - 0.96}] $y 0
+
+# ---------------------------------------------------------------------------
+# Supplies
+# ---------------------------------------------------------------------------
+
+# VSS: a 2 um riser from the port onto a 2 um strap on metal 4 under stage
+# 2, a 2 um riser at the bias block's tap up to the channel, and a metal 2
+# link above the fast path's region to Rd's ring
+set low {5.35 7.35}
+lassign $low y0 y1
+box_paint m4 44.5 $y0 $edge $y1
+box_paint m3 45.7 0 47.7 $y1
+via_box 3 45.8 [expr {$y0 + 0.15}] 47.6 [expr {$y1 - 0.15}]
+lassign [at $stage1 VSS 1] x y
+stack $x $y
+lassign [at $stage2 VSS 0] x y
+stack $x $y
+lassign [at $stage2 VSS 1] x y
+stack $x $y
+lassign [at $bias VSS] x y
+set link {38.3 38.9}
+box_paint m3 [expr {$x - 1.0}] $y0 [expr {$x + 1.0}] [lindex $link 1]
+via_box 3 [expr {$x - 0.9}] [expr {$y0 + 0.15}] [expr {$x + 0.9}] [expr {$y1 - 0.15}]
+via_box 3 [expr {$x - 0.9}] [expr {$mid(VSS) - 0.85}] [expr {$x + 0.9}] [expr {$mid(VSS) + 0.85}]
+via 2 $x $y
+via 2 $x [expr {([lindex $link 0] + [lindex $link 1]) / 2.0}]
+lassign [at $damping VSS] x2 y2
+box_paint m2 [expr {$x - 0.4}] [lindex $link 0] [expr {$x2 + 0.4}] [lindex $link 1]
+box_paint m2 [expr {$x2 - 0.4}] [lindex $link 0] [expr {$x2 + 0.4}] 40.5
+
+# VIN: a 2 um riser from the port through stage 2's well to the track, a
+# 2 um riser from the stage 1 and bias join, and Cd's bottom-plate strip
+# down onto the track
+lassign [at $bias VIN] x y
+box_paint m3 48.5 [expr {$y - 0.15}] 50.5 $mid(VIN)
+via_box 3 48.6 [expr {$mid(VIN) - 0.85}] 50.4 [expr {$mid(VIN) + 0.85}]
+lassign [at $stage2 VIN 1] x y
+via 2 $x $y
+box_paint m3 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] $mid(VIN)
+via_box 3 [expr {$x - 0.9}] [expr {$mid(VIN) - 0.85}] [expr {$x + 0.9}] [expr {$mid(VIN) + 0.85}]
+lassign [at $damping VIN] x y
+box_paint m3 [expr {$x - 0.75}] [expr {$mid(VIN) - 0.85}] [expr {$x + 0.75}] 42.6
+via_box 3 [expr {$x - 0.65}] [expr {$mid(VIN) - 0.85}] [expr {$x + 0.65}] [expr {$mid(VIN) + 0.85}]
+
+# ---------------------------------------------------------------------------
+# GATE
+# ---------------------------------------------------------------------------
+
+# Up from the mirror on metal 3 and under the VIN strap to Rd's upper head,
+# clear of Rd's plate stack. The port sits on the sink's end of stage 2, so
+# no gate wire runs along the channel.
+set over $mid(VIN)
+lassign [at $stage2 GATE 0] x y
+via 2 $x $y
+box_paint m3 [expr {$x - 0.15}] $y [expr {$x + 0.15}] [expr {$over + 0.15}]
+lassign [at $damping GATE] x2 y2
+set column [expr {$x2 - 1.2}]
+box_paint m3 [expr {$x - 0.15}] [expr {$over - 0.15}] [expr {$column + 0.15}] [expr {$over + 0.15}]
+box_paint m3 [expr {$column - 0.15}] [expr {$over - 0.15}] [expr {$column + 0.15}] [expr {$y2 + 0.15}]
+box_paint m3 [expr {$column - 0.15}] [expr {$y2 - 0.15}] $x2 [expr {$y2 + 0.15}]
+via 2 $x2 $y2
+
+# ---------------------------------------------------------------------------
+# d9 for the fast path
+# ---------------------------------------------------------------------------
+
+lassign [at $stage2 d9] x y
+stack $x $y
+box_paint m4 $x [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
+
+# ---------------------------------------------------------------------------
+# Ports
+# ---------------------------------------------------------------------------
+
+# VOUT down from its track and GATE down from the sink's end of stage 2
+lassign [at $stage2 GATE 1] x y
+set vout [expr {$x - 3.18}]
+box_paint m3 [expr {$vout - 0.5}] 0 [expr {$vout + 0.5}] [expr {$mid(VOUT) + 0.25}]
+via_box 3 [expr {$vout - 0.4}] [expr {$mid(VOUT) - 0.2}] [expr {$vout + 0.4}] [expr {$mid(VOUT) + 0.2}]
+via 2 $x $y
+box_paint m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] $y
+
+# The pass device's and the divider's nets leave the bottom edge, below
+# stage 1 and stage 2; the control inputs leave the left edge.
+set pins(GATE) [list m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6]
+set pins(VOUT) [list m3 [expr {$vout - 0.5}] 0 [expr {$vout + 0.5}] 0.6]
+lassign [at $stage2 VIN 1] x y
+set pins(VIN)  [list m3 [expr {$x - 1.0}] 0 [expr {$x + 1.0}] 0.6]
+set pins(VSS)  {m3 45.7 0 47.7 0.6}
+lassign [at $stage1 FB] x y
+set pins(FB)   [list m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6]
+box_paint m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.6
+lassign [at $stage1 VREF] x y
+set pins(VREF) [list m4 0 [expr {$y - 0.2}] 0.6 [expr {$y + 0.2}]]
+foreach net {IBIAS ENF END ENBD} {
+    lassign [subst [dict get $tracks $net]] y0 y1
+    set pins($net) [list m4 0 $y0 0.6 $y1]
+}
+foreach net {VIN VSS VREF FB IBIAS VOUT GATE ENF END ENBD} {
+    pin $net {*}$pins($net)
+}
 
 select top cell
 writeall force
