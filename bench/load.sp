@@ -27,7 +27,7 @@ isink   VOUT  0  dc 0.1m
 .nodeset v(VOUT)=1.2 v(xdut.fb)=0.6
 
 .control
-save v(VOUT) v(VIN) v(xdut.gate) v(xdut.xcore.n1) v(xdut.xcore.xs1.tail)
+save v(VOUT) v(VIN) v(xdut.gate) v(xdut.xcore.n1) v(xdut.xcore.xs1_tail)
 dc isink 0.1m 2m 0.05m
 
 * regulation check
@@ -47,7 +47,7 @@ if abs(sweep[0] - 0.1m) > 1n | abs(sweep[middle] - 1m) > 1n | abs(sweep[last] - 
   quit 1
 end
 let vout_1m = v(VOUT)[middle]
-let tail_vsd = v(VIN) - v(xdut.xcore.xs1.tail)
+let tail_vsd = v(VIN) - v(xdut.xcore.xs1_tail)
 let tail_100u = tail_vsd[0]
 let tail_2m = tail_vsd[last]
 let n1_100u = v(xdut.xcore.n1)[0]
