@@ -39,20 +39,22 @@ if step_edge/10 < step
 end
 tran $&step 100u 0 $&step
 
-* levels before each step
+* levels before each step and at the end
 let unset = -1e30
 let vout_low = unset
 let vout_high = unset
+let vout_end = unset
 meas tran vout_low  find v(VOUT) at=19.9u
 meas tran vout_high find v(VOUT) at=59.9u
-if vout_low < -1e29 | vout_high < -1e29
+meas tran vout_end  find v(VOUT) at=99.9u
+if vout_low < -1e29 | vout_high < -1e29 | vout_end < -1e29
   echo "Error: the load levels were not measured"
   quit 1
 end
 
 * regulation check
-if abs(vout_low - 1.2) > 0.1 | abs(vout_high - 1.2) > 0.1
-  echo "Error: VOUT is more than 100 mV from 1.2 V before a step, so the loop is not regulating"
+if abs(vout_low - 1.2) > 0.1 | abs(vout_high - 1.2) > 0.1 | abs(vout_end - 1.2) > 0.1
+  echo "Error: VOUT is more than 100 mV from 1.2 V before a step or at the end, so the loop is not regulating"
   quit 1
 end
 
@@ -61,18 +63,47 @@ let stepping = time ge 20u
 let lowest = vecmin(v(VOUT)*stepping + 10*(1 - stepping))
 let highest = vecmax(v(VOUT)*stepping)
 
-* settling after the rising load, last sample outside 1 % of the 2 mA level
-let window = stepping*(time lt 60u)
-let outside = window*(abs(v(VOUT) - vout_high) gt 0.01*vout_high)
+* settling after each step, last sample outside 1 % of the level that follows
+let rising = stepping*(time lt 60u)
+let outside = rising*(abs(v(VOUT) - vout_high) gt 0.01*vout_high)
 let settle = 1e6*(vecmax(time*outside) - 20u)
 if settle < 0
   let settle = 0
 end
+let falling = time ge 60u
+let outside = falling*(abs(v(VOUT) - vout_end) gt 0.01*vout_end)
+let settle_fall = 1e6*(vecmax(time*outside) - 60u)
+if settle_fall < 0
+  let settle_fall = 0
+end
+
+* ripple, VOUT peak to peak over the 10 us before each step edge and at the end
+* A sustained oscillation or relaxation cycle keeps one of these windows wide.
+let ripple_before_rise = unset
+let ripple_before_fall = unset
+let ripple_end = unset
+meas tran ripple_before_rise pp v(VOUT) from=10u to=20u
+meas tran ripple_before_fall pp v(VOUT) from=50u to=60u
+meas tran ripple_end         pp v(VOUT) from=90u to=100u
+if ripple_before_rise < 0 | ripple_before_fall < 0 | ripple_end < 0
+  echo "Error: the ripple windows were not measured"
+  quit 1
+end
+let ripple = ripple_before_rise
+if ripple_before_fall > ripple
+  let ripple = ripple_before_fall
+end
+if ripple_end > ripple
+  let ripple = ripple_end
+end
+let ripple_mv = 1e3*ripple
 
 * figures
 echo "vout_min_v = $&lowest"
 echo "vout_peak_v = $&highest"
 echo "step_settle_us = $&settle"
+echo "step_settle_fall_us = $&settle_fall"
+echo "ripple_mv = $&ripple_mv"
 .endc
 
 .end

@@ -225,3 +225,59 @@ temperature and supply ranges (`signoff sim signoff/nevis_rail.toml loop
 vdd=1.62,1.98`, 40 runs on the schematic). There the thinnest phase margin is
 52.2 deg at ff_rchigh, -20 C, 1.98 V and 2 mA, and the lowest phase below
 crossover is 2.0 deg at ss_rclow, 85 C, 1.98 V and 0.1 mA.
+
+5 Revision 2 findings
+=====================
+
+The first cut was reviewed again after it met every row on the schematic.
+The table lists the five findings of that review with the runs that now cover
+them. The figures come from `signoff sim` runs of the named bench on the
+extracted core unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - V1
+     - Stage 2 is class A and slews the gate at its 8 uA sink into Cd. A
+       0.1 to 2 mA step with 1 us edges took VOUT to 0.84 V at ff_hot on
+       the schematic, and to 0.981 V at tt on the extracted core.
+     - A fast gate path was designed in four attempts on the schematic.
+       None was merged, because each broke another row or the DC
+       convergence of the sweeps. The fast gate path note gives the figures.
+     - rows load_step_min_1us and load_step_peak_1us at every corner, on
+       the pending list; the 10 us rows are kept.
+   * - V2
+     - A path that waits for a 25 mV error and then takes 50 ns ends 64 to
+       114 mV low under a 1 us edge.
+     - The attempts were judged by their 1 us figures at every corner. The
+       best reached 1.1447 V with a latency of 30 to 60 ns.
+     - rows load_step_min_1us and load_step_peak_1us.
+   * - V3
+     - A fixed boost of ten times the sink moves the gate by about 1 V and
+       can relax into oscillation.
+     - Seen in attempt 2, whose 46 uA into GATE cycled at ss_cold. Current
+       into Cd's node instead settled at every corner.
+     - row load_step_ripple (peak-to-peak VOUT over 10 us before each edge
+       and at the end, at most 1 mV, 10 and 1 us edges); settling after
+       each step direction is printed by the loadstep bench.
+   * - V4
+     - A trigger from M10's diode node fires at every wake-up.
+     - Every attempt was armed from M9's current and reset by EN low. The
+       sense was coupled from VOUT, so it did not see M9 start cut off.
+     - rows vin_ramp_peak, en_pulse_peak and wakeup; the attempts met them
+       at tt, ss_cold and ff_hot once the VIN-referred bias was shortened.
+   * - V5
+     - The kit's first MIM terminal is the top plate, and the netlists
+       named VOUT first.
+     - `xcc cm VOUT` in compensation and `xcf FB VOUT` in the divider. The
+       loop bench at tt gave the same phase margins before and after.
+     - LVS of ea_core in `signoff run signoff/ea_core.toml`, which matches.
+
+A reference that starts after the supply with EN high was also reviewed.
+Bench vref_ramp ramps VREF from 0 to 0.6 V in 1 us to 1 ms, and row
+vref_ramp_peak holds VOUT under 1.26 V at every corner.
