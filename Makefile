@@ -47,13 +47,16 @@ signoff: layout
 # runs outside CI, each process at the other end of the temperature and
 # supply ranges from its own corner; results recorded under doc/notes
 CROSS_BENCHES := load loop wakeup loadstep vin_ramp en_pulse uvlo
+# every run goes ahead, so a missed row does not hide the rows after it
 crossings:
+	status=0; \
 	for bench in $(CROSS_BENCHES); do \
-	  $(SIM) $$bench --corner ss_cold --at temp=85 --at vdd=1.98 || exit 1; \
-	  $(SIM) $$bench --corner ff_hot --at temp=-20 --at vdd=1.62 || exit 1; \
-	  $(SIM) $$bench --corner ss_rclow --at temp=85 --at vdd=1.98 || exit 1; \
-	  $(SIM) $$bench --corner ff_rchigh --at temp=-20 --at vdd=1.62 || exit 1; \
-	done
+	  $(SIM) $$bench --corner ss_cold --at temp=85 --at vdd=1.98 || status=1; \
+	  $(SIM) $$bench --corner ff_hot --at temp=-20 --at vdd=1.62 || status=1; \
+	  $(SIM) $$bench --corner ss_rclow --at temp=85 --at vdd=1.98 || status=1; \
+	  $(SIM) $$bench --corner ff_rchigh --at temp=-20 --at vdd=1.62 || status=1; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

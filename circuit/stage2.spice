@@ -5,8 +5,8 @@
 
 * common source with degeneration
 * I9 is fixed at I12/4 by the loop, so n1 sits at VGS9 + I9 Rs
-xm9  d9 N1 s9 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low VT takes up the 0.16 V across Rs, so n1 sits within 10 mV of the diode side
-xrs  s9 sw VSS sky130_fd_pr__res_high_po w=0.69 l=168                                $ 80 kOhm, gm9 Rs near 3, Gm2 near 40 uS
+xm9  d9 N1 s9 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low VT takes up the drop across Rs
+xrs  s9 sw VSS sky130_fd_pr__res_high_po w=0.69 l=168                                $ 80 kOhm
 xsw  sw END VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * PMOS diode, mirrored 1:4 onto the gate

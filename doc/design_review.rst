@@ -179,8 +179,10 @@ conditionally stable at 0.1 mA at ss_rclow, 85 C and 1.98 V. The design notes
 on the passive crossing and on the light-load loop at the passive crossing
 record them.
 
-The last run of `make crossings`, on the schematic with both fixes in place,
-met every row. The table gives its thinnest figures.
+The last run of `make crossings` was made on the extracted core, with the
+crossings target changed so that a missed row no longer stops the runs after
+it. It met every row but the two load-step rows with 1 us edges, which stand
+on the pending list. The table gives its thinnest figures.
 
 .. list-table::
    :header-rows: 1
@@ -192,32 +194,46 @@ met every row. The table gives its thinnest figures.
      - Where
    * - phase_margin
      - at least 50 deg
-     - 56.1 deg
-     - ss_rclow, 85 C, 1.98 V, 0.1 mA
+     - 54.2 deg
+     - ff_rchigh, -20 C, 1.62 V, 2 mA
    * - loop_no_conditional
      - at least 0 deg
-     - 2.0 deg
+     - 3.5 deg
      - ss_rclow, 85 C, 1.98 V, 0.1 mA
    * - wakeup
      - at most 10 us
-     - 8.23 us
+     - 8.33 us
      - ff_rchigh, -20 C, 1.62 V
    * - load_step_min
      - at least 1.14 V
-     - 1.1447 V
+     - 1.1441 V
      - ss_cold, 85 C, 1.98 V
    * - load_step_peak
      - at most 1.26 V
-     - 1.243 V
+     - 1.245 V
+     - ss_cold, 85 C, 1.98 V
+   * - load_step_min_1us
+     - at least 1.14 V
+     - 0.832 V, missed
+     - ss_rclow, 85 C, 1.98 V
+   * - load_step_peak_1us
+     - at most 1.26 V
+     - 1.454 V, missed
      - ss_cold, 85 C, 1.98 V
    * - en_pulse_peak
      - at most 1.26 V
-     - 1.211 V
+     - 1.205 V
      - ss_rclow, 85 C, 1.98 V, 20 ns
    * - uvlo_release_mismatch
      - at most 1.62 V
      - 1.527 V
      - ss_cold, 85 C, 1.98 V, 30 samples
+
+The lowest phase below crossover rose from 2.0 deg on the schematic to
+3.5 deg on the extracted core, at the same corner. It stays above 0 at every
+crossing, but short of the 20 deg that was aimed for. Raising it needs the
+R2 Cd pole moved further up (see S6), which was left for the next revision of
+stage 2 together with the fast gate path.
 
 The loop bench was also run at every corner, each at both ends of the
 temperature and supply ranges (`signoff sim signoff/nevis_rail.toml loop

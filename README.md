@@ -38,12 +38,13 @@ Each block is a hand-written SPICE subcircuit under circuit/.
 | EN buffer | en_buffer.spice | NAND of EN and VIN_OK, buffers, and a transistor-level delay of the clamp release |
 | bias | bias.spice | IBIAS switch and NMOS diode, PBIAS and NCAS legs, power-down clamps |
 | stage 1 | stage1.spice | pfet_01v8_lvt pair 60/4 um with wells at the common source, 8 uA tail, cascoded NMOS mirror load |
-| stage 2 | stage2.spice | nfet_01v8_lvt common source with 80 kOhm degeneration, PMOS mirror 1:4 onto the gate, 8 uA sink, Rd 12 kOhm and Cd 29 pF to VIN |
-| compensation | compensation.spice | Cc 24 pF and Rc about 12 kOhm, n1 tied to VOUT in power-down |
+| stage 2 | stage2.spice | nfet_01v8_lvt common source with 80 kOhm degeneration, PMOS mirror 1:4 onto the gate, 8 uA sink, Rd 12 kOhm and Cd 29 pF (16 MIM units) to VIN |
+| compensation | compensation.spice | Cc 24 pF (16 MIM units) and Rc about 12 kOhm, n1 tied to VOUT in power-down |
 | pass device | pass_device.spice | pfet_01v8 140/0.18 um in 28 fingers, estimated wire loads |
 | divider | divider.spice | two strings of 13 res_high_po units of 1.41/100 um, 1.35 pF across the upper half |
-| error-amplifier core | ea_core.spice | the first six blocks, the cell that will be drawn |
-| top cell | nevis_rail.spice | ea_core, pass device and divider |
+| power control | power_control.spice | undervoltage detector and EN buffer, with estimated wire loads on ENF, END and ENBD |
+| error-amplifier core | ea_core.spice | bias, stage 1, stage 2 and compensation, the drawn cell |
+| top cell | nevis_rail.spice | power control, ea_core, pass device and divider |
 
 In power-down the bias block opens IBIAS, pulls PBIAS to VIN and NBIAS and
 NCAS to VSS, stage 2 opens M9's source and pulls the gate to VIN, and n1 is
@@ -108,7 +109,36 @@ schematic), and the case stands in signoff/pending.
 The thinnest figures at the crossings of the ranges, from `make crossings`,
 are in the design review record, section 4.
 
-## 4 Use
+## 4 Layout
+
+The error-amplifier core is drawn by one Magic script, layout/ea_core.tcl,
+from the kit's device generators, and its blocks are joined in painted metal.
+`make layout` builds build/ea_core.gds, and `make picture` renders the PNG
+below with KLayout. The cell measures 262.5 by 165.6 um, 0.0435 mm2, read
+from the bounding box of the built GDS.
+
+![Drawn error-amplifier core](doc/img/ea_core_layout.png)
+
+The input pair is split into fingers in a common-centroid row with dummies at
+both ends, in one n-well tied to the common source. The mirror load and its
+cascodes share columns in the same pattern. The M11 and M12 units sit in rows
+with dummies. Cc and Cd are arrays of 16 MIM units each, with every bottom
+plate on VOUT or VIN. The ports are labelled on metal 3 along the bottom edge
+(FB, VSS, VIN, VOUT, GATE) and on metal 4 along the left edge (VREF, IBIAS,
+ENF, ENBD, END).
+
+signoff/ea_core.toml signs off the cell alone at tt, ss_cold and ff_hot:
+DRC in the kit's KLayout deck and in Magic's full rules, LVS against the
+block netlists, a capacitance-only extraction and row core_gain_1k, the gain
+from FB to the pass gate at 1 kHz with the pass device and the divider as its
+load (20 to 32 dB). A planted fault, tests/faults/mim_top_row_strap_missing.patch,
+leaves the strap to the top row of every MIM array out of the script, and the
+run must catch it in LVS. In signoff/nevis_rail.toml the core enters as its
+extraction with wire capacitance, so every row of the regulator is simulated
+on the drawn core. A run folder's cells.spice begins with "ea_core, extracted
+by Magic".
+
+## 5 Use
 
 The tools that the project needs are ngspice, Python 3 with numpy, scipy and
 pytest, the SKY130 kit under PDK_ROOT and the sign-off command `signoff`.
