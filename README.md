@@ -70,42 +70,67 @@ The top cell nevis_rail has the ports below, in this order.
 
 ## 3 Results
 
-The table gives the worst figure over the corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, -20 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow
-(1.62 V, -20 C, ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with
-high R and C) from one run of `signoff run signoff/nevis_rail.toml` on the
-schematic, made on 2026-12-24 with M10 and M11 at L = 0.25 um and the
-undervoltage detector referenced to VREF (SIGNOFF OPEN, all rows met but
-model_agreement). The core is not drawn yet, so no figure comes from an
-extracted layout. Rows marked as the project's own are not in the
-specification but are held the same way.
+Every figure below comes from the extracted core: the regulator's benches
+simulate Magic's extraction of layout/ea_core.tcl with wire capacitance,
+beside the schematics of the pass device, the divider, the undervoltage
+detector and the EN buffer (signoff prints "on the schematic" and names those
+four cells). The runs are `signoff sim signoff/nevis_rail.toml BENCH --corner
+C` for each bench at each of the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
+-20 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V,
+-20 C, ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and
+C), made on 2026-12-25 after `make layout`. The table gives the worst figure
+over the corners that the row names. Rows marked as the project's own are not
+in the specification but are held the same way.
 
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| Output error, typical | at most 5 mV | 0.46 mV | tt |
-| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 2.05 mV | ff_rchigh, 1.98 V |
-| Load regulation, 0.1 to 2 mA | at most 3 mV | 1.18 mV | ff_rchigh |
-| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.39 mV | tt |
-| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 57.2 deg | ss_cold, 2 mA |
-| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.44 us | ss_cold |
-| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -63.8 dB | ff_rchigh |
-| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.5 dB | ff_rchigh |
-| Shutdown VIN current | at most 1 uA | 0.012 uA | ff_hot |
-| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 24.4 uA | tt |
-| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 78.7 uVrms | ff_rchigh, 1 mA |
-| Model against transistors | at most 1 mV | not measured, the model is not built | |
-| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 12.0 deg | ss_rclow, 0.1 mA |
-| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1435 V | ff_rchigh |
-| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.250 V | ff_rchigh |
-| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2029 V | ff_rchigh, 100 us |
-| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2021 V | ff_rchigh, 20 ns |
-| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, -20 C |
-| Rising trip of the undervoltage detector, 30 mismatch samples (project's own) | at most 1.62 V | 1.523 V | tt |
+| Row | Limit | Worst figure | Where | Source |
+|---|---|---|---|---|
+| Output error, typical | at most 5 mV | 0.564 mV | tt | extracted core |
+| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 2.29 mV | ff_rchigh, 1.98 V | extracted core |
+| Load regulation, 0.1 to 2 mA | at most 3 mV | 1.39 mV | ff_rchigh | extracted core |
+| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.22 mV at tt; 2.27 mV at ff_rchigh, the highest of the five | tt | extracted core |
+| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.2 deg | ff_rchigh, 2 mA | extracted core |
+| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.19 us | ss_cold | extracted core |
+| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -63.4 dB | ff_rchigh | extracted core |
+| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.2 dB | ff_rchigh | extracted core |
+| Shutdown VIN current | at most 1 uA | 0.0116 uA | ff_hot | extracted core |
+| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 26.1 uA | ff_hot, 0.1 mA | extracted core |
+| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 79.4 uVrms | ff_rchigh, 1 mA | extracted core |
+| Model against transistors | at most 1 mV | not measured, the model is not built | | |
+| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 13.5 deg | ss_rclow, 0.1 mA | extracted core |
+| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1418 V | ff_rchigh | extracted core |
+| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.2535 V | ff_rchigh | extracted core |
+| Lowest VOUT on a load step with 1 us edges (project's own) | at least 1.14 V | **missed**: 0.8237 V | ff_hot | extracted core |
+| Highest VOUT on a load step with 1 us edges (project's own) | at most 1.26 V | **missed**: 1.4938 V | ff_rchigh | extracted core |
+| VOUT peak to peak before each step edge and at the end, 10 us and 1 us edges (project's own) | at most 1 mV | 0.00063 mV | ff_rchigh, 10 us | extracted core |
+| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2010 V | tt and ff_hot, 100 us | extracted core |
+| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, 20 ns | extracted core |
+| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, 1 us | extracted core |
+| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, -20 C | extracted core |
+| Rising trip of the undervoltage detector, 30 mismatch samples (project's own) | at most 1.62 V | 1.523 V | tt, sample 18 | extracted core |
+| Gain of the core alone from FB to the gate at 1 kHz (project's own, signoff/ea_core.toml) | 20 to 32 dB | 25.40 to 26.10 dB | ff_hot, ss_cold | extracted core |
 
-Load steps with edges faster than 10 us are not held: with 2 us edges VOUT
-falls to 1.035 V and peaks at 1.375 V at ff_rchigh (`signoff sim
-signoff/nevis_rail.toml loadstep --at tedge=2u,1u` at the five corners,
-schematic), and the case stands in signoff/pending.
+The two load-step rows with 1 us edges are missed and stand in
+signoff/pending: stage 2 is still class A, and four attempts at a fast gate
+path are recorded in doc/notes/fast-gate-path.md. The loop row with that path
+held active waits for it.
+
+Figures recorded beside the rows, from the same runs:
+
+- Wake-up to within 1 % at 1 mA, against a target of 5 us: tt 7.31 us,
+  ss_cold 8.19 us, ff_hot 6.44 us, ss_rclow 6.72 us, ff_rchigh 7.73 us. The
+  target is reached at no corner; the 10 us row holds at every one.
+- Settling of VOUT to within 1 % of its next level, timed from the start of
+  the edge, rising load then falling load: with 10 us edges 1.05 to 2.19 us
+  and 11.05 to 12.63 us; with 1 us edges 3.21 to 5.29 us and 3.23 to 4.35 us.
+- With 100 ns edges (`loadstep --at tedge=100n`) the loop does not hold VOUT:
+  it falls to between -0.51 V (ss_cold) and -0.91 V (ff_hot) and peaks at
+  1.56 V (ss_rclow) to 1.695 V (ff_rchigh). The bench's load is an ideal
+  current source, which keeps drawing 2 mA from the 100 pF load as VOUT
+  passes through 0 V; a resistive or transistor load would stop near 0 V.
+  No row is set on 100 ns edges.
+- Line regulation at 1 mA over 1.62 to 1.98 V (`line`): 0.049 mV (ss_rclow)
+  to 0.225 mV (ff_rchigh); the specification sets no row on it.
+
 The thinnest figures at the crossings of the ranges, from `make crossings`,
 are in the design review record, section 4.
 
