@@ -9,7 +9,7 @@ PYTHON  ?= python3
 KPYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ test pytest layout picture signoff crossings clean
+.PHONY: typ test pytest layout picture curves signoff crossings abnormal yield clean
 
 # typical corner, DC sweeps, loop gain, supply rejection, wake-up
 typ:
@@ -35,6 +35,10 @@ build/ea_core.gds: layout/ea_core.tcl
 picture: build/ea_core.gds
 	$(KPYTHON) scripts/plot_layout.py build/ea_core.gds doc/img/ea_core_layout.png
 
+# datasheet curves under doc/img, from bench runs under build/curves
+curves: build/ea_core.gds
+	$(PYTHON) scripts/plot_curves.py
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
@@ -57,6 +61,29 @@ crossings:
 	  $(SIM) $$bench --corner ff_rchigh --at temp=-20 --at vdd=1.62 || status=1; \
 	done; \
 	exit $$status
+
+# abnormal surroundings, outside CI: IBIAS open, VREF at 0 V, EN at half of
+# VIN, VOUT shorted for 20 us, VIN at 1.45 V from below and from above
+ABNORMAL_CASES := 1,2,3,4,5,6
+abnormal:
+	status=0; \
+	for corner in tt ss_cold ff_hot; do \
+	  $(SIM) abnormal --corner $$corner --at case=$(ABNORMAL_CASES) || status=1; \
+	done; \
+	exit $$status
+
+# untrimmed output yield from the model, outside CI: the model bench at each
+# corner, then 30 fixed-seed mismatch samples at tt for the spreads
+YIELD_DIR     := build/yield
+YIELD_CORNERS := tt ss_cold ff_hot ss_rclow ff_rchigh
+yield: layout
+	rm -rf $(YIELD_DIR)
+	for corner in $(YIELD_CORNERS); do \
+	  $(SIM) model --corner $$corner -j 1 --out $(YIELD_DIR)/$$corner || exit 1; \
+	done
+	$(SIM) model --corner tt --samples 30 -j 2 --out $(YIELD_DIR)/mismatch
+	$(PYTHON) -m model.montecarlo --corners $(YIELD_DIR) --mismatch $(YIELD_DIR)/mismatch \
+	  --summary $(YIELD_DIR)/summary.json --command "make yield"
 
 clean:
 	rm -rf build
