@@ -49,6 +49,11 @@ let span = 1000*(vecmax(v(VOUT)) - vecmin(v(VOUT)))
 let slope = span/(sweep[last] - sweep[0])
 echo "line_regulation_mv = $&span"
 echo "line_mv_per_v = $&slope"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata line_curve.dat v(VOUT)
 .endc
 
 .end

@@ -68,6 +68,11 @@ echo "n1_100u_v = $&n1_100u"
 echo "n1_2m_v = $&n1_2m"
 echo "gate_100u_v = $&gate_100u"
 echo "gate_2m_v = $&gate_2m"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata load_curve.dat v(VOUT)
 .endc
 
 .end

@@ -104,6 +104,11 @@ echo "vout_peak_v = $&highest"
 echo "step_settle_us = $&settle"
 echo "step_settle_fall_us = $&settle_fall"
 echo "ripple_mv = $&ripple_mv"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata loadstep_curve.dat v(VOUT)
 .endc
 
 .end

@@ -52,6 +52,12 @@ end
 * figures
 let total_uv = 1e6*total
 echo "vnoise_uvrms = $&total_uv"
+
+* curve for the datasheet
+setplot noise1
+set wr_singlescale
+set wr_vecnames
+wrdata noise_curve.dat onoise_spectrum
 .endc
 
 .end

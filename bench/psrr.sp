@@ -58,6 +58,12 @@ end
 echo "psrr_1k_db = $&gain_1k"
 echo "psrr_10k_db = $&gain_10k"
 echo "m12_vds_v = $m12_vds"
+
+* curve for the datasheet, 10 Hz to 100 MHz
+ac dec 20 10 100meg
+set wr_singlescale
+set wr_vecnames
+wrdata psrr_curve.dat v(VOUT)
 .endc
 
 .end

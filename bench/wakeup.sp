@@ -60,6 +60,11 @@ let peak = vecmax(v(VOUT)*awake)
 let settle = 1e6*(last_out - en_edge)
 echo "settle_us = $&settle"
 echo "vout_peak_v = $&peak"
+
+* curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata wakeup_curve.dat v(VOUT) v(EN)
 .endc
 
 .end

@@ -74,13 +74,16 @@ Every figure below comes from the extracted core: the regulator's benches
 simulate Magic's extraction of layout/ea_core.tcl with wire capacitance,
 beside the schematics of the pass device, the divider, the undervoltage
 detector and the EN buffer (signoff prints "on the schematic" and names those
-four cells). The runs are `signoff sim signoff/nevis_rail.toml BENCH --corner
-C` for each bench at each of the corners tt (1.8 V, 27 C), ss_cold (1.62 V,
--20 C, high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V,
--20 C, ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and
-C), made on 2026-12-25 after `make layout`. The table gives the worst figure
-over the corners that the row names. Rows marked as the project's own are not
-in the specification but are held the same way.
+four cells). The table gives the worst figure over the corners that each row
+names, read from spec/values.csv of `signoff run signoff/nevis_rail.toml` and
+`signoff run signoff/ea_core.toml`, run by .ci/run on a clean clone on
+2026-12-25. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R
+and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V, -20 C, ss with
+low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and C). The output
+sigma at the other corners, and the figures listed after the table, come from
+`signoff sim signoff/nevis_rail.toml BENCH --corner C` for each corner, run the
+same day after `make layout`. Rows marked as the project's own are not in the
+specification but are held the same way.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
@@ -93,18 +96,18 @@ in the specification but are held the same way.
 | PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -63.4 dB | ff_rchigh | extracted core |
 | PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.2 dB | ff_rchigh | extracted core |
 | Shutdown VIN current | at most 1 uA | 0.0116 uA | ff_hot | extracted core |
-| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 26.1 uA | ff_hot, 0.1 mA | extracted core |
+| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 25.1 uA | tt, 0.1 mA | extracted core |
 | Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 79.4 uVrms | ff_rchigh, 1 mA | extracted core |
-| Model against transistors | at most 1 mV | not measured, the model is not built | | |
+| Model against transistors, output error over the load sweep | at most 1 mV | 0.220 mV | ff_rchigh | model against extracted core |
 | Lowest 180 + phase below crossover (project's own) | at least 0 deg | 13.5 deg | ss_rclow, 0.1 mA | extracted core |
 | Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1418 V | ff_rchigh | extracted core |
 | Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.2535 V | ff_rchigh | extracted core |
 | Lowest VOUT on a load step with 1 us edges (project's own) | at least 1.14 V | **missed**: 0.8237 V | ff_hot | extracted core |
 | Highest VOUT on a load step with 1 us edges (project's own) | at most 1.26 V | **missed**: 1.4938 V | ff_rchigh | extracted core |
 | VOUT peak to peak before each step edge and at the end, 10 us and 1 us edges (project's own) | at most 1 mV | 0.00063 mV | ff_rchigh, 10 us | extracted core |
-| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2010 V | tt and ff_hot, 100 us | extracted core |
-| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, 20 ns | extracted core |
-| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, 1 us | extracted core |
+| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2031 V | ff_rchigh, 100 us | extracted core |
+| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, every pulse | extracted core |
+| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, every ramp | extracted core |
 | Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, -20 C | extracted core |
 | Rising trip of the undervoltage detector, 30 mismatch samples (project's own) | at most 1.62 V | 1.523 V | tt, sample 18 | extracted core |
 | Gain of the core alone from FB to the gate at 1 kHz (project's own, signoff/ea_core.toml) | 20 to 32 dB | 25.40 to 26.10 dB | ff_hot, ss_cold | extracted core |
@@ -132,7 +135,10 @@ Figures recorded beside the rows, from the same runs:
   to 0.225 mV (ff_rchigh); the specification sets no row on it.
 
 The thinnest figures at the crossings of the ranges, from `make crossings`,
-are in the design review record, section 4.
+are in the design review record, section 4. The datasheet, doc/datasheet.md,
+gives the electrical characteristics at every corner, the curves, the
+power-down and wake-up sequence, application notes, the behaviour under
+abnormal conditions, and the error model with its Monte Carlo yield.
 
 ## 4 Layout
 
@@ -172,9 +178,17 @@ SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason.
 
 ```
-make typ     # DC load and line sweeps, Tian loop gain, PSRR and wake-up at tt
-make test    # the project's test command: pytest, then signoff run
+make typ       # DC load and line sweeps, Tian loop gain, PSRR and wake-up at tt
+make test      # the project's test command: pytest, layout, then signoff run
+make layout    # the drawn core into build/ea_core.gds
+make yield     # Monte Carlo yield of the untrimmed output from the model
+make curves    # the datasheet's curves into doc/img, after make yield
+make abnormal  # abnormal surroundings at tt, ss_cold and ff_hot
 ```
+
+`make yield`, `make curves`, `make abnormal` and `make crossings` run outside
+CI, and their results are recorded in the datasheet and the design review
+record.
 
 `make crossings` runs the load, loop, wake-up, load-step, VIN-ramp, EN-pulse
 and undervoltage benches with each of the four outer corners at the other end

@@ -1,0 +1,378 @@
+# nevis-rail datasheet
+
+1.2 V, 2 mA capacitor-light LDO hard macro on SKY130 for an always-on domain.
+
+## 1 Design
+
+nevis-rail regulates 1.2 V at 0.1 to 2 mA into 100 pF of cap_mim_m3_1 from a
+1.62 to 1.98 V input, over -20 to 85 C. It needs no external capacitor beyond
+that on-chip MIM load. A 0.6 V reference and a 1 uA bias current come from
+outside the macro. EN low puts it into a power-down state that draws leakage
+only. Its main figure is the untrimmed output accuracy under mismatch, which
+is set by a large low-VT input pair, a long-channel mirror load and a divider
+of wide res_high_po units.
+
+The loop has three gain stages and one Miller capacitor. A PMOS-input first
+stage drives n1, a non-inverting second stage drives the pass gate, and the
+inverting pfet_01v8 pass device drives VOUT. Cc in series with Rc runs from
+VOUT back to n1, which is negative feedback because stage 2 does not invert.
+Rd in series with Cd from the pass gate to VIN damps the local loop around
+stage 2 at high frequency and draws no current.
+
+```
+                 VIN ------------------------------+---------------+
+                  |                                |               |
+   IBIAS -->[ bias mirror ]--pbias, ncas-->[ stage 1 ]  n1  [ stage 2 ]--gate--+--[ pass pfet ]--+--> VOUT
+   EN ----->[ EN buffer   ]--clamps, nbias--------------------->( sink )       |                  |  100 pF MIM
+   VREF --->[ UVLO ]--vin_ok-->^                                               |                  |
+   VREF -------------------------------------> (+)                        Rd--Cd to VIN          |
+                                      FB ----> (-) <----------[ divider 2:1 ]<-------------------+
+                                      n1 <------ Rc ---- Cc <------------------------------------+
+   \______________________ error-amplifier core, ea_core ____________________/
+```
+
+The blocks are listed below with their main devices.
+
+| Block | Main devices |
+|---|---|
+| bias | IBIAS switch, NMOS diode, PBIAS and NCAS legs, power-down clamps |
+| stage 1 | pfet_01v8_lvt pair of 60/4 um in a common-centroid row, 8 uA tail, cascoded NMOS mirror load |
+| stage 2 | nfet_01v8_lvt common source with 80 kOhm of degeneration, PMOS mirror 1:4 onto the gate, 8 uA sink |
+| compensation | Cc of 24 pF (16 MIM units) with Rc of about 12 kOhm, Rd of 12 kOhm with Cd of 29 pF (16 MIM units) |
+| pass device | pfet_01v8, 140/0.18 um in 28 fingers |
+| divider | two strings of 13 res_high_po units of 1.41/100 um, 1.35 pF across the upper half |
+| undervoltage detector | comparator of VIN x 8/20 against VREF |
+| EN buffer | NAND of EN and VIN_OK, buffers and a transistor-level delay of the clamp release |
+
+The error-amplifier core (bias, stage 1, stage 2 with Rd and Cd, and the
+compensation) is drawn in 262.5 by 165.6 um, 0.0435 mm2. The pass device, the
+divider, the undervoltage detector and the EN buffer are schematic cells with
+estimated wire loads.
+
+![Drawn error-amplifier core](img/ea_core_layout.png)
+
+The macro holds no synthesised logic. EN is combined with the undervoltage
+detector's output in a transistor-level NAND and buffered in transistors,
+because a single gate and a delay need no clocked state, and a standard-cell
+block would bring its own supply and a digital flow into an analog macro. The
+sign-off prints its logic, timing and Liberty checks as not applicable for
+this reason.
+
+## 2 Pins
+
+The top cell nevis_rail has the pins below, in this order.
+
+| Pin | Type | Description |
+|---|---|---|
+| VIN | supply | 1.62 to 1.98 V |
+| VSS | supply | ground |
+| VOUT | output | 1.2 V, 0.1 to 2 mA, 100 pF cap_mim_m3_1 load outside the macro |
+| VREF | input | 0.6 V reference, MOS gates only |
+| IBIAS | input | 1 uA sunk into an NMOS diode, opened in power-down |
+| EN | input | VIN-level enable, active high |
+
+## 3 Operating conditions
+
+The macro is specified under the conditions below.
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Input voltage VIN | 1.62 | 1.8 | 1.98 | V |
+| Temperature | -20 | 27 | 85 | C |
+| Load current | 0.1 | | 2 | mA |
+| Load capacitance, cap_mim_m3_1 | | 100 | | pF |
+| Reference VREF, source resistance up to 50 kOhm | | 0.6 | | V |
+| Bias current IBIAS, from a PMOS mirror on VIN | | 1 | | uA |
+| EN high level, driven to the rail | | VIN | | V |
+| EN low level, driven to the rail | | 0 | | V |
+
+## 4 Electrical characteristics
+
+Every figure in this section comes from the transistor-level benches of
+signoff/nevis_rail.toml with the error-amplifier core simulated as Magic's
+extraction of its layout, wire capacitance included, beside the schematics of
+the pass device, the divider, the undervoltage detector and the EN buffer. The
+run is `signoff run signoff/nevis_rail.toml` of 2026-12-25 (SIGNOFF OPEN, with
+the pending items of section 10), and the figures are read from its
+spec/values.csv. The corners are listed below.
+
+| Corner | Process | VIN | Temperature | Resistors and capacitors |
+|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical |
+| ss_cold | ss | 1.62 V | -20 C | high |
+| ff_hot | ff | 1.98 V | 85 C | low |
+| ss_rclow | ss | 1.62 V | -20 C | low |
+| ff_rchigh | ff | 1.98 V | 85 C | high |
+
+The table gives the lowest, typical (tt) and highest figure over the five
+corners. Rows marked with a limit are held by the sign-off.
+
+| Parameter | Conditions | Min | Typ | Max | Limit | Unit |
+|---|---|---|---|---|---|---|
+| Output voltage error | 0.1 to 2 mA, VIN 1.62 and 1.98 V, largest over the sweep | 0.23 | 0.60 | 2.29 | 10 (5 at tt) | mV |
+| Load regulation | 0.1 to 2 mA | 0.22 | 0.34 | 1.39 | 3 | mV |
+| Line regulation | 1.62 to 1.98 V, 1 mA | 0.049 | 0.071 | 0.225 | | mV |
+| Output sigma before trim | 1 mA, 30 mismatch samples, fixed seeds | | 2.22 | | 4 | mV |
+| Phase margin | 0.1 and 2 mA, Tian's method at the pass gate | 55.2 | 55.6 | 68.4 | at least 50 | deg |
+| Lowest 180 + phase below crossover | 0.1 and 2 mA | 13.5 | 16.7 | 22.3 | at least 0 | deg |
+| Wake-up from EN to within 1 % | 1 mA | 6.44 | 7.31 | 8.19 | 10 | us |
+| PSRR at 1 kHz | 2 mA, VIN 1.62 V | -72.9 | -70.1 | -63.4 | -45 | dB |
+| PSRR at 10 kHz | 2 mA, VIN 1.62 V | -55.5 | -53.0 | -50.2 | -30 (stretch) | dB |
+| Quiescent current | worst of 0.1, 1 and 2 mA, load excluded | 24.1 | 25.1 | 26.1 | 35 at tt | uA |
+| Shutdown VIN current | EN low | 0.00006 | 0.0001 | 0.0116 | 1 at ff_hot | uA |
+| Output noise | 100 Hz to 100 kHz, 1 mA, reference excluded, from .noise | 57.6 | 67.7 | 79.4 | 150 (stretch) | uVrms |
+| Load step, lowest VOUT | 0.1 to 2 mA in 10 us | 1.1418 | 1.1573 | 1.1688 | at least 1.14 | V |
+| Load step, highest VOUT | 2 to 0.1 mA in 10 us | 1.2208 | 1.2323 | 1.2535 | at most 1.26 | V |
+| Undervoltage release, rising VIN | -20 and 85 C | | 1.508 | | at most 1.62 | V |
+
+Quiescent current and supply rejection at each corner are listed below,
+because a system budget needs them at more than the corners where the
+specification sets a row.
+
+| Corner | Iq at 0.1 mA (uA) | Iq at 2 mA (uA) | PSRR 1 kHz (dB) | PSRR 10 kHz (dB) | Shutdown (uA) |
+|---|---|---|---|---|---|
+| tt | 25.09 | 24.55 | -70.1 | -53.0 | 0.00010 |
+| ss_cold | 24.13 | 23.56 | -69.0 | -51.4 | 0.00006 |
+| ff_hot | 26.11 | 25.54 | -69.7 | -54.3 | 0.0116 |
+| ss_rclow | 24.85 | 24.28 | -72.9 | -55.5 | 0.00006 |
+| ff_rchigh | 25.42 | 24.86 | -63.4 | -50.2 | 0.0116 |
+
+The quiescent and shutdown columns come from `signoff sim
+signoff/nevis_rail.toml quiescent --corner C` and `shutdown --corner C`, and
+the line regulation from `line --corner C`, run on 2026-12-25 on the extracted
+core, because the sign-off run holds those rows at one corner only.
+
+## 5 Typical curves
+
+The curves below are drawn by scripts/plot_curves.py (`make curves`) from
+`signoff sim signoff/nevis_rail.toml` runs of the benches on 2026-12-25, each
+with the extracted core. Every picture names its command in its footnote.
+
+The return ratio at the pass gate (Tian's method) at 0.1 and 2 mA is shown
+below for tt and for ff_rchigh, which has the lowest phase margin.
+
+![Loop gain and phase](img/loop_gain.png)
+
+Supply rejection from 10 Hz to 100 MHz at 2 mA and VIN 1.62 V is shown for tt
+and ff_rchigh.
+
+![Supply rejection](img/psrr.png)
+
+VOUT against load current and against VIN is shown at the five corners.
+
+![Load regulation](img/load_regulation.png)
+
+![Line regulation](img/line_regulation.png)
+
+The wake-up from a rising EN at 1 mA is shown at the five corners.
+
+![Wake-up](img/wakeup.png)
+
+The load steps of 0.1 to 2 mA and back with 10 us and 1 us edges are shown at
+tt and ff_hot. The 1 us steps leave the 1.14 to 1.26 V window (section 7).
+
+![Load steps](img/load_step.png)
+
+The output noise density at 1 mA from 100 Hz to 100 kHz, from .noise with a
+noiseless reference, is shown at tt.
+
+![Output noise density](img/noise.png)
+
+## 6 Power-down and wake-up
+
+With EN low the bias block opens IBIAS and pulls PBIAS to VIN and NBIAS and
+NCAS to VSS, stage 2 opens the source of its input device and pulls the pass
+gate to VIN, and n1 is tied to VOUT so that Cc holds no charge. No node
+floats, and VOUT decays through its load. The macro then draws 0.0116 uA from
+VIN at ff_hot and ff_rchigh, and 0.1 nA or less at the other corners
+(section 4).
+
+A rising EN wakes the regulator in a fixed sequence. The IBIAS switch closes
+first while NBIAS is still clamped, so that the charge which the external
+source left on the IBIAS pin drains through the clamp. About 50 ns later a
+transistor-level delay in the EN buffer releases the other clamps together.
+VOUT then rises at the rate that stage 2 can pull the pass gate down, and
+settles to within 1 % of its final value 6.44 to 8.19 us after EN at 1 mA
+(row wakeup, 10 us). The target of 5 us is not reached at any corner, and
+stands in the pending list. VOUT does not overshoot on wake-up: its peak is
+1.2000 to 1.2013 V over the five corners (wakeup bench of the sign-off run). A
+falling EN engages every clamp at once.
+
+The undervoltage detector holds the same power-down state while VIN is below
+about 1.51 V, so a supply that ramps up with EN already high wakes the
+regulator as a rising EN does. The project's own rows hold VOUT under 1.26 V
+for each sequence that an integrator can apply, at every corner.
+
+| Sequence | Cases | Highest VOUT | Where |
+|---|---|---|---|
+| VIN ramp from 0 V with EN tied to VIN, 0.1 mA | ramps of 1 us to 1 ms | 1.2031 V | ff_rchigh, 100 us |
+| EN low pulse during regulation, 0.1 mA | 20 ns to 5 us | 1.2023 V | ff_rchigh |
+| VREF ramp from 0 to 0.6 V with VIN up and EN high, 0.1 mA | 1 us to 1 ms | 1.2023 V | ff_rchigh |
+
+The undervoltage detector releases at 1.507 to 1.508 V at -20 and 85 C over
+the five corners, and at 1.491 to 1.523 V over 30 mismatch samples at tt. It
+falls again at about 1.42 V.
+
+## 7 Application notes
+
+**EN.** EN is a CMOS input referred to VIN, and must be driven to VIN and to
+VSS. It was simulated through 1 kOhm with 10 ns edges. An EN held between the
+rails is treated in section 8.
+
+**VREF.** The reference sees MOS gates only, of the input pair and of the
+undervoltage comparator, so its source may be resistive. The benches drive it
+through 50 kOhm with 2 pF at the pin. Any offset or noise of the reference
+appears at VOUT multiplied by two, and the output noise figures of section 4
+exclude it. The reference may start after the supply (section 6).
+
+**IBIAS.** The macro sinks 1 uA into an NMOS diode. The benches feed it from a
+pfet_01v8 mirror of 4/4 um on VIN, with 0.5 pF at the pin. In power-down the
+pin is opened, so the external source draws nothing and its output rises to
+VIN, which the wake-up sequence drains.
+
+**Load capacitance.** The loop is compensated for 100 pF of cap_mim_m3_1 on
+VOUT, placed next to the macro. The phase margin holds with this capacitor at
+both ends of the kit's capacitor corner. Other values were not simulated.
+
+**Load transients.** A load step of 0.1 to 2 mA and back is held within 1.14
+to 1.26 V with edges of 10 us at every corner (lowest 1.1418 V, highest
+1.2535 V, both at ff_rchigh). Faster edges are not held. With 1 us edges VOUT
+falls to 0.824 V (ff_hot) and rises to 1.494 V (ff_rchigh), and with 100 ns
+edges the loop loses VOUT entirely for a few microseconds. A load that can
+switch faster than 10 us needs a larger output capacitor, which was not
+simulated, or a slower enable of the load. VOUT settles to within 1 % 1.05 to
+2.19 us after the start of a rising 10 us edge and 1.05 to 2.63 us after the
+end of a falling one (loadstep bench at each corner).
+
+## 8 Abnormal conditions
+
+The abnormal-conditions bench (bench/abnormal.sp) applies each fault below
+after 10 us of regulation at 1 mA into 1.2 kOhm and 100 pF, and reads VOUT
+and the VIN pin current as averages over the last 5 us of a 110 us run. It
+runs outside CI, as `make abnormal`, which calls `signoff sim
+signoff/nevis_rail.toml abnormal --corner C --at case=1,2,3,4,5,6` for tt,
+ss_cold and ff_hot. The figures come from that run on 2026-12-25 with the
+extracted core. The VIN current excludes the external bias source.
+
+| Condition | tt VOUT | tt IVIN | ss_cold VOUT | ss_cold IVIN | ff_hot VOUT | ff_hot IVIN |
+|---|---|---|---|---|---|---|
+| IBIAS open | 0.0002 V | 1.10 uA | 0.0019 V | 2.24 uA | 0.00002 V | 1.35 uA |
+| VREF held at 0 V | 0.317 V | 287 uA | 0.199 V | 188 uA | 0.338 V | 305 uA |
+| EN held at VIN/2 | 1.2003 V | 1024.5 uA | 1.2005 V | 1023.2 uA | 1.2000 V | 1030.1 uA |
+| VIN rising to 1.45 V, under the rising trip | 0.0000 V | 0.42 uA | 0.0000 V | 0.37 uA | 0.0000 V | 0.49 uA |
+| VIN falling to 1.45 V, above the falling trip | 1.2003 V | 1022.5 uA | 1.1999 V | 1014.5 uA | 1.1999 V | 1022.6 uA |
+
+**IBIAS open.** With no bias current the stages carry none, the pass gate
+rests near VIN (1.975 V at ff_hot) and VOUT is held at 0 V by its load. The bench reads this case
+from the operating point with the pin open from the start. An IBIAS that
+opens during regulation leaves the bias gates charged, and VOUT then falls
+only as they leak away: at tt it read 0.807 V after 100 us and 0.694 V after
+10 ms, still falling. The output is therefore undefined for a long time after
+a bias failure, and a system that needs a defined state must pull EN low.
+
+**VREF at 0 V.** The undervoltage detector compares VIN with VREF, so it
+reports VIN good and the loop runs. It does not pull VOUT to 0 V. With both
+inputs near VSS the first stage leaves its operating range, and VOUT rests at
+0.20 to 0.34 V with the pass gate partly on (1.29 V on the gate at ff_hot).
+The mechanism was not analysed further. A reference that is not yet up
+must be paired with EN low if VOUT has to stay at 0 V.
+
+**EN at half of VIN.** The EN buffer resolves the level as high, the macro
+regulates normally and draws at most 5.4 uA more than in regulation
+(ff_hot). The extra current was not traced to a device.
+
+**VIN just under the undervoltage trip.** From below, the detector holds the
+macro in power-down, which draws 0.37 to 0.49 uA. From above, VIN at 1.45 V
+lies between the falling trip (about 1.42 V) and the rising trip (1.51 V), so
+the detector stays released and the macro regulates 1.1999 to 1.2005 V at
+1 mA, below the specified input range.
+
+**Output short.** VOUT was shorted to VSS by an ideal switch of 0.1 Ohm for
+20 us and then released (bench stimulus, not part of the macro). Nothing
+limits the pass current, so the short draws 11.6 to 29.5 mA from VIN, which the
+supply and the VIN wiring must carry. After release VOUT overshoots well above
+1.26 V, because the loop has saturated during the short with the gate at VSS
+and Cc charged. It recovers to within 1 % in about 6 us.
+
+| Corner | VIN current during the short | VOUT during the short | Peak VOUT after release | Recovery to 1 % |
+|---|---|---|---|---|
+| tt | 20.1 mA | 2.0 mV | 1.753 V | 5.90 us |
+| ss_cold | 11.6 mA | 1.2 mV | 1.569 V | 6.05 us |
+| ff_hot | 29.5 mA | 2.9 mV | 1.936 V | 5.60 us |
+
+A load that can short VOUT needs a current limit and an overshoot clamp,
+which this macro does not have.
+
+## 9 Error model and yield
+
+A Python model under model/ predicts the output error from four block
+figures: the error amplifier's input offset Vos at a reference gate voltage,
+its gain A from FB to the pass gate, the divider ratio beta, and the pass
+device's current against its gate voltage at VOUT = 1.2 V, with its
+transconductance gm and output conductance gds.
+
+    FB   = VREF + Vos + (Vg - Vg_ref) / A
+    T    = beta A gm / (gds + G_div)
+    VOUT = 1.2 V + (FB / beta - 1.2 V) T / (1 + T)
+
+The gate voltage Vg at each load follows from the pass device's curve at the
+load plus the divider current. The model bench (`signoff sim
+signoff/nevis_rail.toml model --corner C`, a command bench run by the
+sign-off at every corner) simulates the blocks, with the extracted core and
+the pass gate as its load, then runs the whole regulator's load sweep from
+0.1 to 2 mA, and prints the largest difference between the two over the
+sweep. The figures below come from its runs on 2026-12-25. The VOUT columns
+give VOUT - 1.2 V at 1 mA.
+
+| Corner | Model error | Vos | Loop gain 0.1 mA | Loop gain 2 mA | VOUT model | VOUT transistors | Noise estimate | Noise transistors |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.016 mV | 0.165 mV | 83.5 dB | 82.5 dB | 0.329 mV | 0.329 mV | 68.7 uVrms | 67.7 uVrms |
+| ss_cold | 0.015 mV | 0.268 mV | 85.1 dB | 81.4 dB | 0.536 mV | 0.536 mV | 67.1 uVrms | 66.2 uVrms |
+| ff_hot | 0.064 mV | 0.015 mV | 77.3 dB | 79.2 dB | 0.031 mV | 0.029 mV | 70.6 uVrms | 69.6 uVrms |
+| ss_rclow | 0.005 mV | 0.044 mV | 87.4 dB | 83.6 dB | 0.088 mV | 0.088 mV | 58.2 uVrms | 57.6 uVrms |
+| ff_rchigh | 0.220 mV | 0.630 mV | 69.8 dB | 73.9 dB | 1.260 mV | 1.260 mV | 80.8 uVrms | 79.4 uVrms |
+
+The row model_agreement holds the model error to at most 1 mV at every
+corner. The largest error, 0.22 mV at ff_rchigh, comes from taking the core's
+gain at the 1 mA gate voltage for the whole sweep, where it falls from 56 to
+50 dB across the gate range. The model's loop gain agrees with Tian's method
+within 0.1 dB at tt (83.37 and 82.56 dB from `signoff sim
+signoff/nevis_rail.toml loop --corner tt --at iload=100u,2m`).
+
+The noise part is an estimate from .noise. The core's noise referred to FB,
+the divider's noise at FB and the bias source's noise are each taken through
+the closed-loop gain from FB to VOUT, from an AC run with the loop opened at
+FB, and integrated from 100 Hz to 100 kHz. At tt the core gives 60.4 uVrms,
+the divider 28.7 uVrms and the bias 15.4 uVrms of the 68.7 uVrms total.
+
+`make yield` draws 100,000 samples from the model at each corner, with numpy
+seed 1. Each corner keeps the offset, ratio and load error of its own model
+bench run, and the offset and ratio are drawn about them with the spreads of a
+30-sample fixed-seed mismatch run of the model bench at tt (offset sigma
+1.036 mV, ratio sigma 1.97e-4). A draw counts as good if VOUT stays within
+the band at every load from 0.1 to 2 mA. The run of 2026-12-25 gave the
+figures below.
+
+| Corner | Mean at 1 mA | Sigma at 1 mA | Within 1 % | Within 2 % |
+|---|---|---|---|---|
+| tt | 0.320 mV | 2.118 mV | 100,000 of 100,000 | 100,000 of 100,000 |
+| ss_cold | 0.529 mV | 2.125 mV | 100,000 of 100,000 | 100,000 of 100,000 |
+| ff_hot | 0.030 mV | 2.126 mV | 100,000 of 100,000 | 100,000 of 100,000 |
+| ss_rclow | 0.086 mV | 2.124 mV | 100,000 of 100,000 | 100,000 of 100,000 |
+| ff_rchigh | 1.266 mV | 2.122 mV | 100,000 of 100,000 | 100,000 of 100,000 |
+
+The 1 % band (12 mV) lies more than 5 sigma from every corner's mean, so no
+draw fell outside it, and the yield is resolved only to 1 in 100,000. The
+model predicts a sigma of 2.118 mV at tt, against 2.221 mV for the
+transistors over the same 30 samples (row output_sigma). Run sample by sample
+on each sample's own blocks, the model gives 2.242 mV, and its largest error
+over the load sweep in any of the 30 samples is 0.34 mV. The draws treat
+offset and ratio as independent normal deviations, and the 0.12 mV between
+the drawn and the sample-by-sample sigma was not traced further.
+
+The histogram below shows VOUT - 1.2 V at 1 mA over the 30 mismatch samples
+of the load bench at tt, with the model's normal distribution from `make
+yield` drawn over it.
+
+![Output error under mismatch](img/output_error_histogram.png)
+
