@@ -51,13 +51,6 @@ estimated wire loads.
 
 ![Drawn error-amplifier core](img/ea_core_layout.png)
 
-The macro holds no synthesised logic. EN is combined with the undervoltage
-detector's output in a transistor-level NAND and buffered in transistors,
-because a single gate and a delay need no clocked state, and a standard-cell
-block would bring its own supply and a digital flow into an analog macro. The
-sign-off prints its logic, timing and Liberty checks as not applicable for
-this reason.
-
 ## 2 Pins
 
 The top cell nevis_rail has the pins below, in this order.
@@ -157,6 +150,9 @@ Supply rejection from 10 Hz to 100 MHz at 2 mA and VIN 1.62 V is shown for tt
 and ff_rchigh.
 
 ![Supply rejection](img/psrr.png)
+
+Rejection is weakest near 10 MHz, at about -8 dB, so supply ripple there
+reaches VOUT almost unattenuated.
 
 VOUT against load current and against VIN is shown at the five corners.
 
@@ -375,4 +371,53 @@ of the load bench at tt, with the model's normal distribution from `make
 yield` drawn over it.
 
 ![Output error under mismatch](img/output_error_histogram.png)
+
+## 10 Verification summary
+
+CI runs .ci/run on a clean clone, which installs the Python packages and calls
+`make test`. That runs the pytest tests of the Tian measurement and of the
+model, builds the drawn core with `make layout`, and then signs off two
+configurations. Only a run whose last line reads SIGNOFF PASS is signed off.
+
+| Configuration | What it checks |
+|---|---|
+| signoff/ea_core.toml | the drawn core alone at tt, ss_cold and ff_hot: DRC in the kit's KLayout deck and in Magic, LVS against the block netlists, a capacitance-only extraction, row core_gain_1k, and the layout fault |
+| signoff/nevis_rail.toml | every row of the regulator at the five corners on the extracted core, 30 fixed-seed mismatch samples for output_sigma and the undervoltage trip, the model bench at every corner, and the two circuit faults |
+
+The planted faults are patches that the sign-off applies to a copy of the
+project. Each must turn a passing check into a failing one.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/divider_short_string.patch | the lower divider string one unit short | row vout_typical |
+| tests/faults/pass_device_min_length.patch | pass device drawn at L = 0.15 um; it also lowers the model's loop gain at 0.1 mA from 83.5 to 75.3 dB at tt | row shutdown_current (4.38 uA at ff_hot) |
+| tests/faults/mim_top_row_strap_missing.patch | the strap to the top row of every MIM array left out of the layout script | LVS of ea_core |
+
+Runs too long for CI are make targets, and their results are recorded here
+and in the design review record: `make crossings` (each outer corner at the
+other end of the temperature and supply ranges, design review record,
+section 4), `make yield` (section 9), `make abnormal` (section 8) and `make
+curves` (section 5).
+
+The macro holds no synthesised logic. EN is combined with the undervoltage
+detector's output in a transistor-level NAND and buffered in transistors,
+because one gate and a delay need no clocked state, and a standard-cell block
+would bring its own supply and a digital flow into an analog macro. The
+transistors of the EN buffer are simulated in every bench. For this reason
+the sign-off of nevis_rail prints its logic, arcs, reference and Liberty
+checks as not applicable: the macro has no Liberty or timing views, and it is
+judged by its transistor-level rows.
+
+The items below were not run. The pass device, the divider, the undervoltage
+detector and the EN buffer are not drawn, so they are simulated as schematics
+with estimated wire loads. The sign-off notes that antenna and density rules
+are not run on the core. The noise figures are estimates from .noise.
+
+The open items stand in signoff/pending as listed below.
+
+| Item | Reason |
+|---|---|
+| load_step_min_1us, load_step_peak_1us | stage 2 is class A, so a load edge of 1 us takes VOUT to 0.824 V and 1.494 V (section 7); four attempts at a fast gate path are recorded in doc/notes/fast-gate-path.md, and none was merged |
+| fast_path_active_margin | the loop row with the fast gate path held active waits for a merged path |
+| wakeup_target_5us | wake-up takes 6.44 to 8.19 us against the 5 us target, set by the same class-A slew of the gate; the 10 us row is met |
 
