@@ -46,6 +46,10 @@ Each block is a hand-written SPICE subcircuit under circuit/.
 | error-amplifier core | ea_core.spice | bias, stage 1, stage 2 and compensation, the drawn cell |
 | top cell | nevis_rail.spice | power control, ea_core, pass device and divider |
 
+The model of the output error and noise is a Python package under model/,
+with its parameters taken from block runs at each corner (datasheet,
+section 9).
+
 In power-down the bias block opens IBIAS, pulls PBIAS to VIN and NBIAS and
 NCAS to VSS, stage 2 opens M9's source and pulls the gate to VIN, and n1 is
 tied to VOUT so that Cc holds no charge. A rising EN closes the IBIAS switch

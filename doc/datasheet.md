@@ -421,3 +421,17 @@ The open items stand in signoff/pending as listed below.
 | fast_path_active_margin | the loop row with the fast gate path held active waits for a merged path |
 | wakeup_target_5us | wake-up takes 6.44 to 8.19 us against the 5 us target, set by the same class-A slew of the gate; the 10 us row is met |
 
+The state of sign-off on 2026-12-25 is given below. `signoff run
+signoff/ea_core.toml` and `signoff run signoff/nevis_rail.toml` are from
+.ci/run on a clean clone, and the release run was made once in the working
+checkout, where the locked limits could be compared.
+
+| Run | Verdict | Open or failed |
+|---|---|---|
+| signoff run signoff/ea_core.toml | SIGNOFF PASS | none |
+| signoff run signoff/nevis_rail.toml | SIGNOFF OPEN, 19 of 21 rows met | load_step_min_1us and load_step_peak_1us, both pending |
+| signoff run signoff/nevis_rail.toml --release | SIGNOFF FAIL | the same two rows, which a release does not accept as pending; the lock check passed |
+
+nevis-rail is therefore not signed off for release. The two load-step rows
+with 1 us edges are rows of the project's own, not of the specification, and
+every row of the specification is met on the extracted core.
