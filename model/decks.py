@@ -43,6 +43,19 @@ def _noise_sweep():
     return f"dec 20 {BAND[0]:g} {BAND[1]:g}"
 
 
+def _sources(reference=""):
+    """Supply with its sense source, and the bench's sources, reference resistor silent."""
+    return f"""* supply and sense
+vvin    vin_src 0    {{vdd}}
+vsense  vin_src VIN  0
+
+* sources, reference resistor silent
+xref    VREF  0  vref_source noisy=0{reference}
+xbias   vin_src VIN IBIAS 0 ibias_source
+xen     EN    0  en_driver start={{vdd}} level={{vdd}}
+"""
+
+
 # ---------------------------------------------------------------------------
 # Top cell with the loop split
 # ---------------------------------------------------------------------------
@@ -137,15 +150,7 @@ def core(header, netlist, gate_low, gate_high, gate_ref):
                  header, netlist, FIXTURE, CONTROL) + f"""
 .option sparse
 
-* supply and sense
-vvin    vin_src 0    {{vdd}}
-vsense  vin_src VIN  0
-
-* sources, reference resistor silent
-xref    VREF  0  vref_source noisy=0
-xbias   vin_src VIN IBIAS 0 ibias_source
-xen     EN    0  en_driver start={{vdd}} level={{vdd}}
-
+{_sources()}
 * regulator with the loop open: FB driven, VOUT held, divider on its own source
 {_blocks(nets)}vfb     FB    0     dc 0.6 ac 1
 vvout   VOUT  0     {VOUT_PASS}
@@ -213,15 +218,7 @@ def opened_loop(header, netlist, iload):
     return _head("nevis-rail model, loop opened at FB", header, netlist, FIXTURE, CONTROL) + f"""
 .option sparse
 
-* supply and sense
-vvin    vin_src 0    {{vdd}}
-vsense  vin_src VIN  0
-
-* sources
-xref    VREF  0  vref_source noisy=0
-xbias   vin_src VIN IBIAS 0 ibias_source
-xen     EN    0  en_driver start={{vdd}} level={{vdd}}
-
+{_sources()}
 * regulator with the loop open at FB, and its load
 {_blocks(nets)}xcload  VOUT  0  output_cap
 isink   VOUT  0  dc {iload:g}
@@ -264,15 +261,7 @@ def regulator(header, netlist, iload_noise):
 * KLU gives wrong .noise results, so the Sparse solver is used.
 .option sparse
 
-* supply and sense
-vvin    vin_src 0    {{vdd}}
-vsense  vin_src VIN  0
-
-* sources, reference resistor silent
-xref    VREF  0  vref_source noisy=0 ac_magnitude=1
-xbias   vin_src VIN IBIAS 0 ibias_source
-xen     EN    0  en_driver start={{vdd}} level={{vdd}}
-
+{_sources(" ac_magnitude=1")}
 * regulator and load
 xdut    VIN 0 VOUT VREF IBIAS EN nevis_rail
 xcload  VOUT  0  output_cap
