@@ -116,7 +116,7 @@ corners. Rows marked with a limit are held by the sign-off.
 | Output noise | 100 Hz to 100 kHz, 1 mA, reference excluded, from .noise | 57.6 | 67.7 | 79.4 | 150 (stretch) | uVrms |
 | Load step, lowest VOUT | 0.1 to 2 mA in 10 us | 1.1418 | 1.1573 | 1.1688 | at least 1.14 | V |
 | Load step, highest VOUT | 2 to 0.1 mA in 10 us | 1.2208 | 1.2323 | 1.2535 | at most 1.26 | V |
-| Undervoltage release, rising VIN | -20 and 85 C | | 1.508 | | at most 1.62 | V |
+| Undervoltage release, rising VIN | -20 and 85 C | 1.507 | 1.508 | 1.508 | at most 1.62 | V |
 
 Quiescent current and supply rejection at each corner are listed below,
 because a system budget needs them at more than the corners where the
@@ -233,8 +233,10 @@ both ends of the kit's capacitor corner. Other values were not simulated.
 **Load transients.** A load step of 0.1 to 2 mA and back is held within 1.14
 to 1.26 V with edges of 10 us at every corner (lowest 1.1418 V, highest
 1.2535 V, both at ff_rchigh). Faster edges are not held. With 1 us edges VOUT
-falls to 0.824 V (ff_hot) and rises to 1.494 V (ff_rchigh), and with 100 ns
-edges the loop loses VOUT entirely for a few microseconds. A load that can
+falls to 0.824 V (ff_hot) and rises to 1.494 V (ff_rchigh). With 100 ns
+edges the bench's current-source load pulls VOUT through 0 V (to -0.51 to
+-0.91 V) before the loop recovers, and VOUT then peaks at 1.56 to 1.70 V
+(`loadstep --at tedge=100n` at each corner). A load that can
 switch faster than 10 us needs a larger output capacitor, which was not
 simulated, or a slower enable of the load. VOUT settles to within 1 % 1.05 to
 2.19 us after the start of a rising 10 us edge and 1.05 to 2.63 us after the
