@@ -176,7 +176,8 @@ by Magic".
 ## 5 Use
 
 The tools that the project needs are ngspice, Python 3 with numpy, scipy and
-pytest, the SKY130 kit under PDK_ROOT and the sign-off command `signoff`.
+pytest (and matplotlib for `make curves`), the SKY130 kit under PDK_ROOT and
+the sign-off command `signoff`.
 signoff is the project's sign-off, and only a run whose last line reads
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands
 in signoff/pending with its reason.
