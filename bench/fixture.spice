@@ -31,3 +31,14 @@ rsrc   drive EN  1k
 .subckt output_cap VOUT VSS
 xcap   VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=223.6 l=223.6
 .ends output_cap
+
+* trim pins held for DC benches, register in reset at code 16
+.subckt trim_hold TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 TRIM_LOAD RST_N VSS
+rt0    TRIM0     VSS  1k
+rt1    TRIM1     VSS  1k
+rt2    TRIM2     VSS  1k
+rt3    TRIM3     VSS  1k
+rt4    TRIM4     VSS  1k
+rload  TRIM_LOAD VSS  1k
+rreset RST_N     VSS  1k
+.ends trim_hold
