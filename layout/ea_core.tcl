@@ -242,6 +242,27 @@ proc draw_stage1 {x0 y0} {
         contact $col($k) [expr {$cascode - 1.505}]
     }
 
+    # VSS return of the mirror's sources on metal 2, tied to both VSS
+    # terminals. The li tap alone is some 3.4 kOhm end to end, which moved
+    # VOUT by 2.6 mV with wire resistance extracted. Metal 3 bridges the
+    # strap over the mirror's gate riser.
+    set strap_low  [expr {$cascode - 2.9}]
+    set strap_high [expr {$cascode - 0.9}]
+    set strap_via  [expr {$cascode - 2.15}]
+    set gap_low    [expr {$gate_riser - 0.45}]
+    set gap_high   [expr {$gate_riser + 0.45}]
+    foreach k {-1 0 2 4 6 8 9} {
+        via1 $col($k) $strap_via
+    }
+    box_paint m2 [expr {$col(-1) - 0.3}] $strap_low $gap_low $strap_high
+    box_paint m2 $gap_high $strap_low [expr {$col(9) + 0.945}] $strap_high
+    foreach x [list [expr {$col(-1) + 0.645}] [expr {$col(9) + 0.645}]] {
+        box_paint m2 [expr {$x - 0.3}] $strap_high [expr {$x + 0.3}] $cascode
+    }
+    via_box 2 [expr {$gap_low - 0.6}] [expr {$strap_low + 0.15}] [expr {$gap_low - 0.1}] [expr {$strap_high - 0.15}]
+    via_box 2 [expr {$gap_high + 0.1}] [expr {$strap_low + 0.15}] [expr {$gap_high + 0.6}] [expr {$strap_high - 0.15}]
+    box_paint m3 [expr {$gap_low - 0.65}] [expr {$strap_low + 0.15}] [expr {$gap_high + 0.65}] [expr {$strap_high - 0.15}]
+
     # tail, eight fingers between dummies at the right end of the block
     for {set j -1} {$j <= 9} {incr j} {
         set strip($j) [expr {$col(9) - (9 - $j) * 2.29}]
@@ -328,16 +349,11 @@ proc draw_bias {x0 y0} {
     # xcp drain down to the NCAS track
     riser $strip(3) $row $ncas
 
-    # NBIAS diode and PBIAS sink, VSS nd NBIAS nd VSS pn PBIAS pn VSS
+    # The NBIAS diode and the PBIAS sink sit in stage 2's sink row, beside
+    # the M12 units that they set; the clamp and the switch keep their places.
     for {set i 0} {$i <= 4} {incr i} {
         set chain($i) [expr {$x0 + 1.2 + $i * 2.29}]
     }
-    mos $nmos xnd $chain(1) [expr {$top - 1.0}] w 2 l 2 nf 2 topc 1 botc 0
-    mos $nmos xpn $chain(3) [expr {$top - 1.0}] w 2 l 2 nf 2 topc 1 botc 0
-    box_paint m1 [expr {$chain(0) + 0.165}] [expr {$pads - 0.115}] [expr {$chain(4) - 0.165}] [expr {$pads + 0.115}]
-    riser $chain(1) [expr {$top - 1.0}] $pads
-    box_paint m1 [expr {$chain(0) + 0.85}] $pads [expr {$chain(0) + 1.15}] $nbias
-    riser $chain(3) [expr {$top - 1.0}] [expr {$row - 1.32}]
 
     # NBIAS clamp
     set gate [expr {$chain(4) + 1.3}]
@@ -345,12 +361,12 @@ proc draw_bias {x0 y0} {
     riser $gate $pads $enbd
     box_paint m1 [expr {$gate + 0.105}] [expr {$top - 1.15}] [expr {$gate + 0.9}] [expr {$top - 0.85}]
     riser [expr {$gate + 0.75}] [expr {$top - 1.0}] $nbias
-    set vss_strips [list $chain(0) $chain(2) $chain(4) [expr {$gate - 0.22}]]
-    set vss_bottoms [list [expr {$top - 2.0}] [expr {$top - 2.0}] [expr {$top - 2.0}] [expr {$top - 2.0}]]
+    set vss_strips [list [expr {$gate - 0.22}]]
+    set vss_bottoms [list [expr {$top - 2.0}]]
 
     # IBIAS switch
     set switch [expr {$gate + 2.6}]
-    mos $nmos xsw $switch [expr {$top - 0.5}] w 1 l 0.5 nf 1 topc 1 botc 0
+    mos $nmos xsw_ibias $switch [expr {$top - 0.5}] w 1 l 0.5 nf 1 topc 1 botc 0
     box_paint m1 [expr {$switch + 0.28}] [expr {$top - 0.65}] [expr {$switch + 1.05}] [expr {$top - 0.35}]
     riser [expr {$switch + 0.9}] [expr {$top - 0.5}] $nbias
     box_paint m1 [expr {$switch - 1.05}] [expr {$top - 0.65}] [expr {$switch - 0.28}] [expr {$top - 0.35}]
@@ -364,7 +380,7 @@ proc draw_bias {x0 y0} {
     set replica(3) [expr {$replica(2) + 1.22}]
     mos $nmos xct [expr {$replica(0) + 0.645}] [expr {$top - 0.5}] w 1 l 1 nf 1 topc 1 botc 0
     mos $nmos xcb [expr {$replica(1) + 5.145}] [expr {$top - 0.5}] w 1 l 10 nf 1 topc 1 botc 0
-    mos $nmos xcc [expr {$replica(3) - 0.22}] [expr {$top - 0.5}] w 1 l 0.15 nf 1 topc 1 botc 0
+    mos $nmos xcc_ncas [expr {$replica(3) - 0.22}] [expr {$top - 0.5}] w 1 l 0.15 nf 1 topc 1 botc 0
     box_paint m1 [expr {$replica(0) - 0.115}] [expr {$pads - 0.115}] [expr {$replica(2) - 0.165}] [expr {$pads + 0.115}]
     box_paint m1 [expr {$replica(0) - 0.115}] [expr {$top - 0.2}] [expr {$replica(0) + 0.115}] $pads
     riser [expr {$replica(0) + 0.645}] $pads $ncas
@@ -613,13 +629,13 @@ proc draw_stage2 {x0 y0} {
     set link    [expr {$xc + 3.8}]
     set jog     [expr {$xc + 4.4}]
     set column  [expr {$xc + 6.8}]
-    for {set j 0} {$j <= 10} {incr j} {
+    for {set j 0} {$j <= 12} {incr j} {
         set strip($j) [expr {$column + ($j - 8) * 2.29}]
     }
     for {set j 0} {$j <= 12} {incr j} {
         set pstrip($j) [expr {$xc + ($j - 6) * 0.54}]
     }
-    set right [expr {$strip(10) + 1.1}]
+    set right [expr {$strip(12) + 1.1}]
 
     # Rs, s9 at the left head and sw at the right
     # Magic extracts the snake's bends short: legs of 10.5 um gave 166.05 um,
@@ -632,24 +648,37 @@ proc draw_stage2 {x0 y0} {
     set headr [expr {$rx + 8.775}]
     set ring  [expr {$rx + 9.685}]
 
-    # sink, D 8 x M12 D on one diffusion, NBIAS along the bottom
-    mos $nmos xm12_dummy_left  [expr {$strip(0) + 1.145}] $sink w 4 l 2 nf 1 topc 1 botc 0
-    mos $nmos xm12             $strip(5) $sink w 4 l 2 nf 8 topc 0 botc 1
-    mos $nmos xm12_dummy_right [expr {$strip(9) + 1.145}] $sink w 4 l 2 nf 1 topc 1 botc 0
-    box_paint m1 [expr {$strip(0) - 0.5}] [expr {$sink - 2.39}] [expr {$strip(10) + 0.5}] [expr {$sink - 2.16}]
-    foreach j {3 5 7} {
+    # sink row on one diffusion, all at M12's unit of 4/2 um with the gate
+    # contacts at the bottom: D xnd M12 x 8 xpn D. Each end unit's drain faces
+    # out, so its dummy is tied to that drain (NBIAS, PBIAS) and carries no
+    # current.
+    mos $nmos xnd_dummy [expr {$strip(0) + 1.145}] $sink w 4 l 2 nf 1 topc 0 botc 1
+    mos $nmos xnd       [expr {$strip(1) + 1.145}] $sink w 4 l 2 nf 1 topc 0 botc 1
+    mos $nmos xm12      $strip(6) $sink w 4 l 2 nf 8 topc 0 botc 1
+    mos $nmos xpn       [expr {$strip(10) + 1.145}] $sink w 4 l 2 nf 1 topc 0 botc 1
+    mos $nmos xpn_dummy [expr {$strip(11) + 1.145}] $sink w 4 l 2 nf 1 topc 1 botc 0
+
+    # NBIAS gate line, with the diode's drain and its dummy down onto it
+    box_paint m1 [expr {$strip(0) - 0.5}] [expr {$sink - 2.39}] [expr {$strip(11) - 0.165}] [expr {$sink - 2.16}]
+    box_paint m1 [expr {$strip(0) - 0.5}] [expr {$sink - 2.405}] [expr {$strip(0) + 0.115}] [expr {$sink - 1.5}]
+    box_paint m1 [expr {$strip(1) - 0.115}] [expr {$sink - 2.39}] [expr {$strip(1) + 0.115}] [expr {$sink - 1.5}]
+
+    # sources up to the tap, drains onto the GATE bus
+    foreach j {2 4 6 8 10} {
         box_paint m1 [expr {$strip($j) - 0.115}] [expr {$sink + 1.9}] [expr {$strip($j) + 0.115}] [expr {$ground + 0.115}]
     }
-    box_paint m1 [expr {$strip(0) - 0.115}] [expr {$sink + 1.9}] [expr {$strip(1) + 0.115}] [expr {$ground + 0.115}]
-    box_paint m1 [expr {$strip(9) - 0.115}] [expr {$sink + 1.9}] [expr {$strip(10) + 0.115}] [expr {$ground + 0.115}]
-    foreach j {2 4 6 8} {
+    foreach j {3 5 7 9} {
         via1 $strip($j) $sink
     }
-    box_paint m2 [expr {$strip(2) - 0.13}] [expr {$sink - 0.18}] [expr {$right - 0.2}] [expr {$sink + 0.18}]
+    box_paint m2 [expr {$strip(3) - 0.13}] [expr {$sink - 0.18}] [expr {$strip(10) + 0.9}] [expr {$sink + 0.18}]
     tap psub [expr {$switch - 0.3}] [expr {$strip(10) + 0.4}] $ground
 
+    # PBIAS sink's drain, its dummy's gate across the top, out on metal 2
+    box_paint m1 [expr {$strip(11) - 0.115}] [expr {$sink + 1.9}] [expr {$strip(12) + 0.115}] [expr {$sink + 2.5}]
+    via1 $strip(12) $sink
+
     # power-down switch under M9, sw on the left strip
-    mos $nmos xsw $switch $sink w 2 l 0.5 nf 1 topc 0 botc 1
+    mos $nmos xsw_rs $switch $sink w 2 l 0.5 nf 1 topc 0 botc 1
     box_paint m1 [expr {$switch + 0.28}] [expr {$sink + 0.9}] [expr {$switch + 0.51}] [expr {$ground + 0.115}]
     box_paint m1 [expr {$headr - 0.115}] [expr {$head - 0.115}] [expr {$switch - 0.28}] [expr {$head + 0.115}]
     contact $headr $head
@@ -730,11 +759,10 @@ proc draw_stage2 {x0 y0} {
     dict set terminals VIN   [list [terminal [expr {$x9 + 5.8}] $well] [terminal [expr {$pullup - 0.22}] $well]]
     dict set terminals VSS   [list [terminal [expr {$strip(0) + 1.2}] $ground] [terminal [expr {$strip(10) - 0.2}] $ground]]
     dict set terminals N1    [list [terminal [expr {$x9 - 2.145}] [expr {$gate9 + 2.775}]]]
-    dict set terminals GATE  [list [terminal $column [expr {$row + 1.6}] 0] [terminal [expr {$right - 0.5}] $sink 0]]
-    dict set terminals NBIAS [list [terminal [expr {$strip(0) - 0.3}] [expr {$sink - 2.275}]] \
-                                   [terminal [expr {$strip(10) + 0.3}] [expr {$sink - 2.275}]]]
+    dict set terminals GATE  [list [terminal $column [expr {$row + 1.6}] 0] [terminal [expr {$strip(10) + 0.6}] $sink 0]]
+    dict set terminals NBIAS [list [terminal [expr {$strip(0) - 0.3}] [expr {$sink - 2.275}]]]
+    dict set terminals PBIAS [list [terminal $strip(12) $sink 0]]
     dict set terminals END   [list [terminal $switch $rail 0]]
-    dict set terminals d9    [list [terminal [expr {$x9 + 4.8}] $row 0]]
     dict set terminals bbox  [list $x0 $y0 [um $right] [um [expr {$y0 + 15.2}]]]
     return $terminals
 }
@@ -773,14 +801,16 @@ set damping      [draw_damping 130 40]
 # Metal 4 tracks, y0 y1 x0 x1. The control inputs leave the left edge on
 # their tracks. VIN runs on above the fast path's region to Cd, 0.5 um under
 # the MIM buses because their plate columns make them wide metal 4 (met4.5b).
-set edge 96.6
+# ENBD and VOUT end just past their last drop, so no track is left open.
+set enbd_end [expr {[lindex [at $bias ENBD] 0] + 0.5}]
+set vout_end [expr {[lindex [at $stage2 GATE 1] 0] - 2.68}]
 set tracks [dict create \
     VIN   {37.8 39.8 0   135.5} \
     END   {36.7 37.1 0    70.3} \
-    ENBD  {35.9 36.3 0   $edge} \
+    ENBD  {35.9 36.3 0   $enbd_end} \
     ENF   {35.1 35.5 0    61.7} \
     IBIAS {34.3 34.7 0    59.9} \
-    VOUT  {33.5 34.0 5.5 $edge} \
+    VOUT  {33.5 34.0 5.5 $vout_end} \
     VSS   {31.2 33.2 0    76.0}]
 dict for {net track} $tracks {
     lassign [subst $track] y0 y1 x0 x1
@@ -859,10 +889,15 @@ via 3 $x $y2
 box_paint m4 $x [expr {$y2 - 0.17}] $x2 [expr {$y2 + 0.17}]
 stack $x2 $y2
 
-# PBIAS from its join on metal 4 to the fast path's edge
+# PBIAS from its join on metal 4 to the PBIAS sink at the end of stage 2's
+# sink row, and down on metal 3
 lassign [at $bias PBIAS] x y
+lassign [at $stage2 PBIAS] x2 y2
 via 3 [expr {$x - 2.8}] $y
-box_paint m4 [expr {$x - 2.8}] [expr {$y - 0.17}] $edge [expr {$y + 0.17}]
+box_paint m4 [expr {$x - 2.8}] [expr {$y - 0.17}] [expr {$x2 + 0.17}] [expr {$y + 0.17}]
+via 2 $x2 $y2
+via 3 $x2 $y
+box_paint m3 [expr {$x2 - 0.15}] $y2 [expr {$x2 + 0.15}] $y
 
 # NBIAS down the left of stage 2 and along its bottom
 lassign [at $bias NBIAS] x y
@@ -895,11 +930,18 @@ drop IBIAS [expr {$x - 0.96}] $y 0
 # link above the fast path's region to Rd's ring
 set low {5.35 7.35}
 lassign $low y0 y1
-box_paint m4 44.5 $y0 $edge $y1
+box_paint m4 44.5 $y0 [expr {[lindex [at $stage2 VSS 1] 0] + 0.5}] $y1
 box_paint m3 45.7 0 47.7 $y1
 via_box 3 45.8 [expr {$y0 + 0.15}] 47.6 [expr {$y1 - 0.15}]
 lassign [at $stage1 VSS 1] x y
 stack $x $y
+
+# the far end of stage 1's mirror return up to the VSS track on metal 3
+lassign [at $stage1 VSS 0] x y
+via 2 $x $y
+box_paint m3 [expr {$x - 0.5}] $y [expr {$x + 0.5}] [expr {$mid(VSS) + 0.6}]
+via_box 3 [expr {$x - 0.4}] [expr {$mid(VSS) - 0.6}] [expr {$x + 0.4}] [expr {$mid(VSS) + 0.6}]
+
 lassign [at $stage2 VSS 0] x y
 stack $x $y
 lassign [at $stage2 VSS 1] x y
@@ -946,14 +988,6 @@ box_paint m3 [expr {$x - 0.15}] [expr {$over - 0.15}] [expr {$column + 0.15}] [e
 box_paint m3 [expr {$column - 0.15}] [expr {$over - 0.15}] [expr {$column + 0.15}] [expr {$y2 + 0.15}]
 box_paint m3 [expr {$column - 0.15}] [expr {$y2 - 0.15}] $x2 [expr {$y2 + 0.15}]
 via 2 $x2 $y2
-
-# ---------------------------------------------------------------------------
-# d9 for the fast path
-# ---------------------------------------------------------------------------
-
-lassign [at $stage2 d9] x y
-stack $x $y
-box_paint m4 $x [expr {$y - 0.2}] $edge [expr {$y + 0.2}]
 
 # ---------------------------------------------------------------------------
 # Ports
