@@ -24,6 +24,10 @@ xdut    VIN 0 VOUT VREF IBIAS EN nevis_rail
 xcload  VOUT  0  output_cap
 isink   VOUT  0  dc {iload}
 
+* DC sweeps at the default reltol of 1e-3 jump by up to 0.8 mV at single
+* points under mismatch; at 1e-5 the sweeps are smooth and no slower.
+.options reltol=1e-5
+
 * The loop has other operating points with the gate at a rail, so the
 * solver starts near regulation.
 .nodeset v(VOUT)=1.2 v(xdut.fb)=0.6

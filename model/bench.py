@@ -10,9 +10,10 @@ the loop split, so a mismatch sample gives them the same deviations as the
 whole regulator and the model can be held to it sample by sample.
 
 The output noise is an estimate from .noise of the blocks: the core referred
-to FB with the pass gate as its load, the divider at FB and the bias source,
-each through the closed-loop gain G/(1 + T) from a source in series with FB
-to VOUT. In band that gain is 1/beta. Near 100 kHz the loop gain falls
+to FB with the pass gate as its load, the divider at FB and the bench's IBIAS
+source, which is outside the macro, each through the closed-loop gain
+G/(1 + T) from a source in series with FB to VOUT. In band that gain is
+1/beta. Near 100 kHz the loop gain falls
 towards one, so G and T are taken from an AC run of the loop opened at FB,
 because a flat 1/beta up to the band edge would overstate the noise there.
 The pass device's own noise is divided by the loop gain and is left out.

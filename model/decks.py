@@ -32,6 +32,10 @@ set wr_vecnames
 set wr_singlescale
 """
 
+# DC sweeps at the default reltol of 1e-3 jump by up to 0.8 mV at single
+# points under mismatch, as the load bench's do
+RELTOL = ".options reltol=1e-5\n"
+
 
 def _head(title, header, netlist, *extra):
     lines = [title, f".include {header}", f".include {netlist}"]
@@ -119,7 +123,7 @@ vvin    VIN   0     {{vdd}}
 vgate   GATE  0     0
 vvout   VOUT  0     {VOUT_PASS}
 xpass   VIN GATE VOUT pass_device
-
+{RELTOL}
 .control
 {WRITE}
 {sweep}
@@ -149,7 +153,7 @@ def core(header, netlist, gate_low, gate_high, gate_ref):
     return _head("nevis-rail model, core transfer from FB to the pass gate, and divider",
                  header, netlist, FIXTURE, CONTROL) + f"""
 .option sparse
-
+{RELTOL}
 {_sources()}
 * regulator with the loop open: FB driven, VOUT held, divider on its own source
 {_blocks(nets)}vfb     FB    0     dc 0.6 ac 1
@@ -260,7 +264,7 @@ def regulator(header, netlist, iload_noise):
                  header, netlist, FIXTURE, CONTROL, TOP_CELL) + f"""
 * KLU gives wrong .noise results, so the Sparse solver is used.
 .option sparse
-
+{RELTOL}
 {_sources(" ac_magnitude=1")}
 * regulator and load
 xdut    VIN 0 VOUT VREF IBIAS EN nevis_rail

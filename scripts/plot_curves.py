@@ -197,13 +197,18 @@ def read_summary(path):
         typical = summary["corners"]["tt"]
         mean = float(typical["mean_mv"])
         sigma = float(typical["sigma_mv"])
+        centre = np.array(typical["density"]["centre_mv"], dtype=float)
+        density = np.array(typical["density"]["per_mv"], dtype=float)
         command = summary["command"]
         count = int(summary["samples"])
     except (ValueError, KeyError, TypeError) as error:
         raise CurveError(f"{path}: cannot be read as a yield summary ({error!r})") from None
     if not (math.isfinite(mean) and math.isfinite(sigma) and sigma > 0 and isinstance(command, str)):
         raise CurveError(f"{path}: corners.tt needs a finite mean_mv, a positive sigma_mv and a command")
-    return {"mean": mean, "sigma": sigma, "command": command, "count": count, "path": str(path)}
+    if len(centre) < 2 or len(centre) != len(density) or not np.all(np.isfinite(density)):
+        raise CurveError(f"{path}: corners.tt.density needs equal lists of bin centres and densities")
+    return {"mean": mean, "sigma": sigma, "centre": centre, "density": density,
+            "command": command, "count": count, "path": str(path)}
 
 
 # ---------------------------------------------------------------------------
@@ -411,16 +416,16 @@ def plot_histogram(jobs, summary):
     run = simulate("load", "tt", samples=SAMPLES, jobs=jobs)
     values = sample_values(run, "vout_1ma_mv")
 
-    low = min(values.min(), mean - 4 * sigma)
-    high = max(values.max(), mean + 4 * sigma)
+    low = min(values.min(), summary["centre"][0])
+    high = max(values.max(), summary["centre"][-1])
     edges = np.arange(math.floor(low), math.ceil(high) + 1.0, 1.0)
 
     figure, (axis,) = new_figure()
     counts, _, _ = axis.hist(values, bins=edges, color="#9ecae1", edgecolor="#3182bd", linewidth=0.8,
               label=f"{SAMPLES} samples at tt, 1 mA: mean {values.mean():.2f} mV, "
                     f"sigma {values.std(ddof=1):.2f} mV")
-    x = np.linspace(edges[0], edges[-1], 400)
-    density = np.exp(-0.5 * ((x - mean) / sigma) ** 2) / (sigma * math.sqrt(2 * math.pi))
+    # the model's draws are a smoothed bootstrap of the samples, not a normal
+    x, density = summary["centre"], summary["density"]
     axis.plot(x, SAMPLES * density, color="#d62728", linewidth=1.3,
               label=f"model prediction: mean {mean:.2f} mV, sigma {sigma:.2f} mV")
     axis.set_xlim(edges[0], edges[-1])
