@@ -1,6 +1,6 @@
 nevis-rail supply rejection
 * ---------------------------------------------------------------------------
-* psrr.sp    AC supply rejection at 1 and 10 kHz
+* psrr.sp    AC supply rejection, 1 and 10 kHz and to 100 MHz
 * ---------------------------------------------------------------------------
 
 .include fixture.spice
@@ -59,8 +59,17 @@ echo "psrr_1k_db = $&gain_1k"
 echo "psrr_10k_db = $&gain_10k"
 echo "m12_vds_v = $m12_vds"
 
-* curve for the datasheet, 10 Hz to 100 MHz
+* curve for the datasheet, 10 Hz to 100 MHz, and its weakest point
 ac dec 20 10 100meg
+let rejection = vdb(VOUT)
+let worst = vecmax(rejection)
+let at_worst = vecmax(real(frequency)*(rejection ge worst))
+if length(rejection) < 100 | at_worst < 10
+  echo "Error: the wide supply rejection sweep did not run"
+  quit 1
+end
+echo "psrr_worst_db = $&worst"
+echo "psrr_worst_hz = $&at_worst"
 set wr_singlescale
 set wr_vecnames
 wrdata psrr_curve.dat v(VOUT)

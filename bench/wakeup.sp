@@ -30,7 +30,7 @@ xcload  VOUT  0  output_cap
 rload   VOUT  0  {1.2/iload}
 
 .control
-save v(VOUT) v(EN)
+save v(VOUT) v(EN) v(VREF)
 tran 5n 33u 0 10n
 
 * EN edge
@@ -56,10 +56,18 @@ let last_out = vecmax(time*outside)
 let awake = time ge en_edge
 let peak = vecmax(v(VOUT)*awake)
 
+* VREF kick through the source's 50 kOhm, against its level before EN
+let asleep = time lt en_edge
+let vref_rest = vecmax(v(VREF)*asleep)
+let vref_up = 1000*(vecmax(v(VREF)*awake + vref_rest*(1 - awake)) - vref_rest)
+let vref_down = 1000*(vref_rest - vecmin(v(VREF)*awake + vref_rest*(1 - awake)))
+
 * figures
 let settle = 1e6*(last_out - en_edge)
 echo "settle_us = $&settle"
 echo "vout_peak_v = $&peak"
+echo "vref_kick_up_mv = $&vref_up"
+echo "vref_kick_down_mv = $&vref_down"
 
 * curve for the datasheet
 set wr_singlescale
