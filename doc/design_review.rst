@@ -297,3 +297,299 @@ extracted core unless the row says otherwise.
 A reference that starts after the supply with EN high was also reviewed.
 Bench vref_ramp ramps VREF from 0 to 0.6 V in 1 us to 1 ms, and row
 vref_ramp_peak holds VOUT under 1.26 V at every corner.
+
+6 Revision 3 findings, the drawn core
+=====================================
+
+The drawn core, the model and the datasheet were reviewed again after the
+core's first sign-off. The table lists the four findings on nevis_rail with
+the runs that now cover them. Every figure comes from the extracted core
+unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - W1
+     - Stage 1's mirror returned to VSS through a local-interconnect tap of
+       about 3.4 kOhm, joined at one end. With wire resistance extracted,
+       VOUT at tt and 1 mA moved by 2.6 mV.
+     - A metal 2 strap under every mirror source, about 2.7 Ohm end to end,
+       joined to VSS at both ends (design note "Stage 1 mirror return and
+       the NBIAS reference row").
+     - `make wire-resistance`, outside CI, section 6.1.
+   * - W2
+     - The output sigma and the yield rested on one draw of 30 samples, the
+       model drew offset and ratio as independent normals, and single DC
+       sweep points jumped by tenths of a millivolt.
+     - reltol=1e-5 in the output-accuracy decks; sigma over 100 samples of
+       two seeds with chi-square intervals; joint draws of offset and ratio;
+       the yield given as a Clopper-Pearson lower bound.
+     - row output_sigma, the runs of section 6.2, `make sigma` and `make
+       yield`, and the model's tests.
+   * - W3
+     - The model's agreement row passed a model that returns a constant,
+       and its tests used a ratio of 0.5 and a reference of 0.6.
+     - Row model_every_sample: the model built from each of 30 mismatch
+       samples' own block runs, against the same sample's transistors, at
+       most 0.1 mV. Tests with unequal values and one end-to-end test of
+       the model bench on blocks with known answers.
+     - row model_every_sample and tests/test_model.py, section 6.3.
+   * - W4
+     - The datasheet left out dropout, wide-band supply rejection, the VREF
+       kick at wake-up, EN levels and capacitance, absolute maximum ratings,
+       total accuracy, load regulation under mismatch, and named the bench's
+       bias source as part of the macro's noise.
+     - Datasheet sections added from named runs (section 6.4).
+     - the datasheet, read against its runs.
+
+6.1 Wire resistance of the core
+-------------------------------
+
+`make wire-resistance` copies signoff/nevis_rail.toml with parasitics "rc"
+for ea_core and runs the load bench on it at tt (1.8 V) and ff_hot (1.98 V),
+side by side with `--samples 0 -j 1`, and then at the same points on the
+capacitance-only extraction. The table gives VOUT - 1.2 V at 1 mA from its
+run after the strap was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 26 26 28
+
+   * - Corner
+     - Capacitance only
+     - With wire resistance
+     - Difference
+   * - tt, 1.8 V
+     - +0.165 mV
+     - +0.172 mV
+     - +0.007 mV
+   * - ff_hot, 1.98 V
+     - -0.082 mV
+     - -0.070 mV
+     - +0.012 mV
+
+Before the strap the design review's run of the same comparison gave +0.33
+and -2.24 mV at tt. The
+largest output error over the load sweep moved by 0.008 mV at tt and
+0.015 mV at ff_hot, and the load regulation by 0.001 and 0.004 mV. Each
+extraction with wire resistance ran in about a minute.
+
+6.2 Output sigma and yield
+--------------------------
+
+The output-accuracy decks (load, line and the model's block and regulator
+decks) now set reltol=1e-5. At the default 1e-3 three of 100 samples of
+seed 7 had a single sweep point off the curve by 0.08 to 0.79 mV; at 1e-4
+and tighter none had, and the run time did not change (design note
+"Single-point jumps in the DC load sweep under mismatch"). The sigma was then recorded over
+100 samples of each of two seeds, `signoff sim signoff/nevis_rail.toml load
+--corner tt --samples 100 --seed S -j 3 --out build/work/repair/sigmaS` for
+S = 7 and 11, beside the 30 samples of row output_sigma, which stays as it
+is. `python3 -m model.statistics` gives each sigma with its two-sided 95 %
+chi-square interval, and `make sigma` repeats both runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 16 16 24 18
+
+   * - Samples
+     - Mean
+     - Sigma
+     - 95 % interval
+     - Skewness
+   * - 30, row output_sigma
+     - -0.31 mV
+     - 2.23 mV
+     - 1.78 to 3.00 mV
+     - -0.37
+   * - 100, seed 7
+     - -0.05 mV
+     - 2.45 mV
+     - 2.15 to 2.85 mV
+     - -0.29
+   * - 100, seed 11
+     - +0.25 mV
+     - 2.61 mV
+     - 2.29 to 3.03 mV
+     - +0.23
+   * - 200, both seeds
+     - +0.10 mV
+     - 2.53 mV
+     - 2.30 to 2.80 mV
+     - 0.00
+
+A change of the drawn core changes each device's draw, because the
+extraction numbers the devices anew, so these seeds need not repeat the
+samples of the review. With the redrawn core the two seeds skew in opposite
+directions, and the interval of every run holds the pooled sigma of
+2.53 mV. The 30 samples of the row give 2.23 mV (`signoff sim
+signoff/nevis_rail.toml load --corner tt -j 3`), just under the interval of
+seed 11. All 200 samples of the two seeds stay within 8.02 mV of 1.2 V at
+every load, so the yield within 1 % at tt is at least 98.5 % at
+95 % confidence (one-sided Clopper-Pearson bound of 200 good in 200).
+
+The model's Monte Carlo now takes the offset and the ratio of the 30-sample
+model run as pairs, as deviations from the tt run without mismatch, and
+resamples the pairs with a normal kernel of their own covariance, so the
+draws keep the correlation and the mean of the samples. The yield is stated
+as the Clopper-Pearson lower bound from the count of samples inside each
+band at each corner, and the share of draws is kept only as a point
+estimate. The model's tests check that the draws keep the mean, covariance,
+correlation and sign of skew of a skewed, correlated set of pairs.
+
+6.3 A model row that can fail
+-----------------------------
+
+Row model_every_sample of signoff/nevis_rail.toml holds the model bench's
+error_mv to at most 0.1 mV in each of 30 mismatch samples at tt. In each
+sample the bench builds the model from that sample's own block runs (the
+core and the divider inside the split top cell, so they draw the same
+deviations as the whole regulator) and compares it with the same sample's
+transistor load sweep. The transistors' own load regulation is 0.26 mV or
+more in every sample, so a model that returns any constant misses by at
+least half of it, 0.13 mV, in every sample, and one that ignores the sample's
+offset misses by millivolts. `signoff sim signoff/nevis_rail.toml model
+--corner tt --samples 30 -j 3 --out build/work/repair/model` met the row
+with 0.009 to 0.025 mV over the 30 samples (largest in sample 11), against
+0.014 mV without mismatch.
+
+The model's tests now use a divider ratio of 299/600 and other values off
+0.5, a reference of 0.6012 V, five corners with distinct systematic figures
+in the yield test, a noise density falling as 1/f in voltage (f^-2 in power)
+and one with a corner, and the chi-square and Clopper-Pearson bounds
+against known values. One test runs every deck of the model bench end to end
+in ngspice on blocks with known answers (tests/cases/model_kit.spice and
+model_netlist.spice): an ideal core with 1.3 mV of offset and a gain of
+1500, a square-law pass device and a 301 kOhm over 299 kOhm divider. It
+checks the ratio, the divider current, the core gain, the reference gate
+voltage, the offset, VOUT at 1 mA against a bisection of the same
+equations, and the thermal noise of the core's 10 kOhm and of the divider
+through 1/beta.
+
+6.4 What an integrator needs
+----------------------------
+
+The datasheet now gives each item below from a named run on the extracted
+core after the mirror return was drawn. The new decks bench/dropout.sp and
+bench/en_input.sp are listed in signoff/nevis_rail.toml without rows, and
+the psrr and wakeup decks print the weakest point of the wide sweep and the
+VREF kick beside their rows' figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Item
+     - Figure
+     - Run
+   * - Dropout
+     - 1 % low at VIN 1.431 to 1.433 V as delivered, where the undervoltage
+       detector trips; at 2 mA 1.288 to 1.338 V for the loop alone (0.10 to
+       0.15 V of dropout)
+     - dropout bench, tt, ss_cold and ff_hot, 0.1, 1 and 2 mA
+   * - Supply rejection to 100 MHz
+     - weakest -6.7 dB at 12.6 MHz (ss_cold, 2 mA); weaker than -20 dB from
+       0.2 to 40 MHz at 2 mA
+     - psrr bench, five corners, 0.1 and 2 mA, VIN 1.62 V
+   * - VREF kick at wake-up, 50 kOhm source
+     - +37 to +50 mV and -9 to -19 mV at 1 mA
+     - wakeup bench, five corners
+   * - EN input
+     - switching level 0.655 to 0.785 V (0.40 VIN), no hysteresis, no DC
+       current in the models, 6.8 to 11.1 fF; VIH 0.7 VIN and VIL 0.3 VIN
+     - en_input bench, five corners
+   * - Absolute maximum ratings
+     - from the kit's 1.95 V model range of the 1.8 V devices, which the
+       specified 1.98 V exceeds by 30 mV
+     - none, taken from the kit's documentation
+   * - Total accuracy
+     - 8.42 mV (0.70 %) over corners, VIN, load and 200 mismatch samples;
+       at least 98.5 % of parts at 95 % confidence
+     - load bench, 200 samples at tt and each corner without mismatch
+   * - Load regulation under mismatch
+     - 0.26 to 0.47 mV over 200 samples at tt; 0.75 to 2.96 mV over
+       30 samples at ff_rchigh, against the 3 mV row held without mismatch
+     - load bench samples
+   * - Noise split
+     - the bench's IBIAS source, outside the macro, adds 14.4 of
+       67.4 uVrms at tt; the macro's own share is 65.8 uVrms
+     - model bench at tt
+
+Left open: dropout was run at tt, ss_cold and ff_hot only; the EN levels,
+the VREF kick and the dropout were not run under mismatch; the datasheet's
+curves (`make curves`) were not drawn again after the mirror return; and the
+main table of datasheet section 4 and its per-corner table still come from
+the sign-off run made before the mirror return. Load regulation under
+mismatch at ff_rchigh reached 2.96 mV in one of 30 samples, against the
+3 mV that row load_regulation holds without mismatch.
+
+7 Revision 3 findings, the 20 mA variant
+========================================
+
+The plan of the trimmed 20 mA variant, nevis_rail_20ma, was broken by
+reading and hand calculation before its circuits were written. The table
+lists the three findings with the fix that was built and the row or run that
+covers each. Every figure comes from the schematic of the variant, with the
+trim logic as the synthesised netlist of the kit's cells, from `signoff sim
+signoff/nevis_rail_20ma.toml BENCH --corner C --samples 0`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - Id
+     - Failing case
+     - Fix
+     - Covered by
+   * - T1
+     - A fixed Rd and Cd cannot damp the local Miller loop over a 200:1
+       load range with a gate ten times heavier. p2 at most p3/3 at 20 mA
+       and the Rd Cd zero under the 0.1 mA crossover need Cd of 110 to
+       360 pF, whose slew at under 18 uA of class-A sink would put wake-up
+       past 12.5 us at ss_cold.
+     - Cd (16 MIM units, 29 pF) runs from the gate to a node dd, and the
+       damping resistance from dd to VIN is Rf (16 kOhm) in parallel with
+       a triode PMOS Mx in series with Rx (1.3 kOhm). Mx sits at VIN with
+       its gate on GATE, so its conductance follows the pass device's, and
+       the damping falls from 10.5 kOhm at 0.1 mA to 1.6 kOhm at 20 mA at
+       tt with no bias current. The structure and its loop over the load
+       range are in the design note on the pass-gate damping.
+     - row phase_margin at 0.1 and 20 mA and row loop_no_conditional at
+       every corner (lowest 54.3 deg, ss_rclow, 0.1 mA); the loop at 0.1,
+       1, 2, 5 and 20 mA at the five corners, recorded in the note; row
+       wakeup at every corner, 5.41 to 7.19 us, ss_cold under its 8 us
+       target.
+   * - T2
+     - The quiescent budget closed at 34.9 uA against 35 uA, because the
+       shared blocks draw 14.9 uA and not 13.5 uA.
+     - Stage 2 sinks 12 NBIAS units through a 1:6 mirror, 14.9 uA at tt
+       and 0.1 mA and 14.1 uA at 20 mA, under its 17 uA budget. The
+       damping draws no current.
+     - row quiescent_current; bench quiescent prints each block's VIN
+       current at 0.1, 1 and 20 mA (28.8 uA in all at tt and 0.1 mA).
+   * - T3
+     - 31 steps of 250 Ohm left 15 steps on one side of code 16, +15.8 and
+       -14.5 mV, and no row loaded an end code through the gates.
+     - Ladder units of 5.73 by 3.40 um res_high_po, about 265 Ohm, with
+       code 0 at the top tap so the 16-step side lowers VOUT; a unit with
+       no switch under tap 31 puts code 16 at the midpoint. One NMOS
+       switch of 1/0.15 um per tap, 1.9 kOhm on at tt and 5.9 kOhm at
+       ss_cold. The trim_span bench loads codes 0 and 31 with TRIM_LOAD
+       edges and RST_N high.
+     - rows trim_span_down and trim_span_up at every corner (at least
+       16.14 and 15.54 mV); row vout_trimmed over 30 samples at tt.
+
+The minor points were taken as follows. A ladder step is sized against the
+307 kOhm under code 16, 1.02 to 1.03 mV a step at tt (bench trim over 30
+samples). The heads of the 5.73 um units
+are under a quarter of a unit, so the end codes drift by under 1 % of the
+span from -20 to 85 C. The configuration runs ss_rclow and ff_rchigh from the
+start. n1 stays between 0.35 and 0.9 V at ss_cold and 1.62 V, at 0.763 V at
+0.1 mA and 0.731 V at 20 mA (bench load). The logic's fast view is at
+1.95 V, under VIN's 1.98 V, and its slack is still to be measured with the
+flow's place and route.

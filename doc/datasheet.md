@@ -45,9 +45,13 @@ The blocks are listed below with their main devices.
 | EN buffer | NAND of EN and VIN_OK, buffers and a transistor-level delay of the clamp release |
 
 The error-amplifier core (bias, stage 1, stage 2 with Rd and Cd, and the
-compensation) is drawn in 262.5 by 165.6 um, 0.0435 mm2. The pass device, the
-divider, the undervoltage detector and the EN buffer are schematic cells with
-estimated wire loads.
+compensation) is drawn in 262.5 by 165.6 um, 0.0435 mm2, read from the
+bounding box of the GDS that `make layout` builds. Stage 1's mirror returns
+its current to VSS on a metal 2 strap of about 2.7 Ohm, joined to VSS at both
+ends, and the NBIAS diode and the PBIAS sink are drawn as M12 units at the
+two ends of the M12 row, with dummies. The pass device, the divider, the
+undervoltage detector and the EN buffer are schematic cells with estimated
+wire loads.
 
 ![Drawn error-amplifier core](img/ea_core_layout.png)
 
@@ -76,8 +80,29 @@ The macro is specified under the conditions below.
 | Load capacitance, cap_mim_m3_1 | | 100 | | pF |
 | Reference VREF, source resistance up to 50 kOhm | | 0.6 | | V |
 | Bias current IBIAS, from a PMOS mirror on VIN | | 1 | | uA |
-| EN high level, driven to the rail | | VIN | | V |
-| EN low level, driven to the rail | | 0 | | V |
+| EN high level VIH | 0.7 VIN | VIN | | V |
+| EN low level VIL | | 0 | 0.3 VIN | V |
+
+The absolute maximum ratings below were not simulated for stress. They are
+taken from the kit's device limits, the range over which the SkyWater SKY130
+documentation (device details, 1.8V NMOS FET and 1.8V PMOS FET) states that
+the SPICE models of the 1.8 V devices are valid: VDS and VGS from 0 to 1.95 V
+and a body-to-source voltage from +0.3 to -1.95 V. Every transistor of the
+macro is a 1.8 V device, and in power-down the pass device and the clamps
+hold the whole of VIN, so VIN sets the rating of the supply pin. The input
+pins see MOS gates and junctions to VSS and VIN.
+
+| Parameter | Min | Max | Unit | Limit taken from |
+|---|---|---|---|---|
+| VIN to VSS | -0.3 | 1.98 | V | 1.95 V model range of the 1.8 V devices, exceeded by 30 mV at the top of the specified input range |
+| VREF, EN, IBIAS to VSS | -0.3 | VIN + 0.3 | V | junctions forward biased beyond 0.3 V |
+| VOUT to VSS | -0.3 | VIN + 0.3 | V | the pass device's drain junction to its n-well at VIN |
+| Temperature, operating | -20 | 85 | C | specified range; no other range was simulated |
+
+The specified input range reaches 1.98 V, 30 mV above the kit's 1.95 V
+model range, so no margin above the specified supply can be given from the
+kit, and the figures at 1.98 V rest on the models just outside their stated
+range.
 
 ## 4 Electrical characteristics
 
@@ -105,7 +130,7 @@ corners. Rows marked with a limit are held by the sign-off.
 | Output voltage error | 0.1 to 2 mA, VIN 1.62 and 1.98 V, largest over the sweep | 0.23 | 0.60 | 2.29 | 10 (5 at tt) | mV |
 | Load regulation | 0.1 to 2 mA | 0.22 | 0.34 | 1.39 | 3 | mV |
 | Line regulation | 1.62 to 1.98 V, 1 mA | 0.049 | 0.071 | 0.225 | | mV |
-| Output sigma before trim | 1 mA, 30 mismatch samples, fixed seeds | | 2.22 | | 4 | mV |
+| Output sigma before trim | 1 mA, 30 mismatch samples, fixed seeds | | 2.23 | | 4 | mV |
 | Phase margin | 0.1 and 2 mA, Tian's method at the pass gate | 55.2 | 55.6 | 68.4 | at least 50 | deg |
 | Lowest 180 + phase below crossover | 0.1 and 2 mA | 13.5 | 16.7 | 22.3 | at least 0 | deg |
 | Wake-up from EN to within 1 % | 1 mA | 6.44 | 7.31 | 8.19 | 10 | us |
@@ -113,10 +138,31 @@ corners. Rows marked with a limit are held by the sign-off.
 | PSRR at 10 kHz | 2 mA, VIN 1.62 V | -55.5 | -53.0 | -50.2 | -30 (stretch) | dB |
 | Quiescent current | worst of 0.1, 1 and 2 mA, load excluded | 24.1 | 25.1 | 26.1 | 35 at tt | uA |
 | Shutdown VIN current | EN low | 0.00006 | 0.0001 | 0.0116 | 1 at ff_hot | uA |
-| Output noise | 100 Hz to 100 kHz, 1 mA, reference excluded, from .noise | 57.6 | 67.7 | 79.4 | 150 (stretch) | uVrms |
+| Output noise | 100 Hz to 100 kHz, 1 mA, reference excluded, the bench's IBIAS source included (section 9), from .noise | 57.6 | 67.7 | 79.4 | 150 (stretch) | uVrms |
 | Load step, lowest VOUT | 0.1 to 2 mA in 10 us | 1.1418 | 1.1573 | 1.1688 | at least 1.14 | V |
 | Load step, highest VOUT | 2 to 0.1 mA in 10 us | 1.2208 | 1.2323 | 1.2535 | at most 1.26 | V |
 | Undervoltage release, rising VIN | -20 and 85 C | 1.507 | 1.508 | 1.508 | at most 1.62 | V |
+
+The sigma row's 2.23 mV comes from `signoff sim signoff/nevis_rail.toml load
+--corner tt -j 3` on the core with the mirror return of section 1, and the
+other rows of the table from the sign-off run named above, made before it.
+The output sigma rests on 30 samples in the row. Over 100 samples of each
+of two further seeds on the extracted core (`signoff sim
+signoff/nevis_rail.toml load --corner tt --samples 100 --seed S -j 3`, S = 7
+and 11, load bench at reltol 1e-5) the sigma of VOUT at 1 mA and its
+two-sided 95 % interval from the chi-square distribution are as below. The
+interval assumes normal samples.
+
+| Samples | Mean | Sigma | 95 % interval of sigma | Skewness | Lowest and highest |
+|---|---|---|---|---|---|
+| 30, row output_sigma | -0.31 mV | 2.23 mV | 1.78 to 3.00 mV | -0.37 | -5.04 and +3.26 mV |
+| 100, seed 7 | -0.05 mV | 2.45 mV | 2.15 to 2.85 mV | -0.29 | -7.93 and +5.53 mV |
+| 100, seed 11 | +0.25 mV | 2.61 mV | 2.29 to 3.03 mV | +0.23 | -5.50 and +5.74 mV |
+| 200, both seeds | +0.10 mV | 2.53 mV | 2.30 to 2.80 mV | 0.00 | -7.93 and +5.74 mV |
+
+The two seeds skew in opposite directions, so no skew of the spread is
+resolved by 200 samples. Every one of the 200 samples stays within 8.02 mV
+of 1.2 V at every load from 0.1 to 2 mA (largest, sample 55 of seed 7).
 
 Quiescent current and supply rejection at each corner are listed below,
 because a system budget needs them at more than the corners where the
@@ -130,10 +176,88 @@ specification sets a row.
 | ss_rclow | 24.85 | 24.28 | -72.9 | -55.5 | 0.00006 |
 | ff_rchigh | 25.42 | 24.86 | -63.4 | -50.2 | 0.0116 |
 
+Supply rejection was also read from 10 Hz to 100 MHz, at 20 points a decade,
+at VIN 1.62 V and both ends of the load range (`signoff sim
+signoff/nevis_rail.toml psrr --corner tt,ss_cold,ff_hot,ss_rclow,ff_rchigh
+--at vdd=1.62 --at iload=100u,2m --samples 0 -j 3`, extracted core after the
+mirror return was drawn). The table gives the figures at 1 and 10 kHz and the
+weakest point of each sweep, where VOUT follows VIN most closely.
+
+| Corner | Load | 1 kHz | 10 kHz | Weakest point | At |
+|---|---|---|---|---|---|
+| tt | 0.1 mA | -72.0 dB | -54.7 dB | -15.7 dB | 0.89 MHz |
+| tt | 2 mA | -70.7 dB | -53.4 dB | -8.5 dB | 11.2 MHz |
+| ss_cold | 0.1 mA | -71.7 dB | -53.7 dB | -15.3 dB | 1.26 MHz |
+| ss_cold | 2 mA | -70.0 dB | -52.2 dB | -6.7 dB | 12.6 MHz |
+| ff_hot | 0.1 mA | -70.1 dB | -55.7 dB | -14.6 dB | 0.79 MHz |
+| ff_hot | 2 mA | -70.2 dB | -54.5 dB | -9.0 dB | 11.2 MHz |
+| ss_rclow | 0.1 mA | -75.9 dB | -57.7 dB | -13.9 dB | 1.26 MHz |
+| ss_rclow | 2 mA | -73.8 dB | -56.2 dB | -7.0 dB | 12.6 MHz |
+| ff_rchigh | 0.1 mA | -61.9 dB | -51.4 dB | -16.1 dB | 0.63 MHz |
+| ff_rchigh | 2 mA | -64.1 dB | -50.4 dB | -9.0 dB | 10.0 MHz |
+
+The weakest point lies near the loop's crossover, where the loop gain no
+longer holds VOUT. Rejection is weaker than -20 dB from 0.2 to 40 MHz at
+2 mA and from 0.3 to 5 MHz at 0.1 mA over the five corners, so ripple on VIN
+in that band must be filtered ahead of the macro where the load needs it. At
+100 MHz it is back at -27 to -47 dB. At ff_rchigh the
+rejection at 1 kHz is weaker at 0.1 mA (-61.9 dB) than at 2 mA, where the row
+psrr_1k is held.
+
 The quiescent and shutdown columns come from `signoff sim
 signoff/nevis_rail.toml quiescent --corner C` and `shutdown --corner C`, and
 the line regulation from `line --corner C`, run on 2026-12-25 on the extracted
 core, because the sign-off run holds those rows at one corner only.
+
+**Total accuracy.** Over process, supply, temperature, load and mismatch
+together, VOUT stays within 8.42 mV (0.70 %) of 1.2 V. The figure is the
+largest |VOUT - 1.2 V| at any load from 0.1 to 2 mA when each of the 200
+mismatch samples at tt of the table above (seeds 7 and 11) is moved by the
+difference between the systematic load curve of each corner at VIN 1.62 V,
+its own VIN and 1.98 V and that of tt (`signoff sim signoff/nevis_rail.toml
+load --corner C --samples 0` at each corner, extracted core after the mirror
+return was drawn). The largest case is sample 55 of seed 7 moved to ff_hot at
+1.62 V. It assumes that mismatch and the corner add. All 200 samples lie
+within it, so at least 98.5 % of parts lie within 8.42 mV at 95 % confidence
+(one-sided Clopper-Pearson bound). The systematic part alone reaches
+1.97 mV at ff_rchigh and 1.98 V.
+
+**Load regulation under mismatch.** The row load_regulation holds the
+systematic span of VOUT from 0.1 to 2 mA at each corner. Under mismatch at
+tt the span is 0.26 to 0.47 mV over the 200 samples above, with a mean of
+0.32 mV and a sigma of 0.04 mV. At ff_rchigh, where the systematic span is
+largest (1.24 mV), 30 samples (`signoff sim signoff/nevis_rail.toml load
+--corner ff_rchigh --samples 30 -j 3`) give 0.75 to 2.96 mV, with a mean of
+1.44 mV and a sigma of 0.55 mV. The largest, sample 11, lies 0.04 mV under
+the 3 mV of the row, and a normal tail with that mean and sigma puts about
+0.2 % of parts above 3 mV at that corner. The row holds the span without
+mismatch only. The output sigma at ff_rchigh in the same run is 2.34 mV.
+
+**Dropout.** VIN was lowered from its corner value to 1.1 V in 2 ms with EN
+tied to VIN and a current sink on VOUT (`signoff sim signoff/nevis_rail.toml
+dropout --corner tt,ss_cold,ff_hot --at iload=2m --samples 0 -j 3`, and the
+same with `--at iload=100u,1m`). The bench also runs a copy of the regulator
+whose undervoltage detector output is tied to VIN, so that the loop alone
+sets the dropout. The table gives VIN where VOUT has fallen 1 % below its
+value before the fall, and the dropout voltage of the loop alone (VIN - VOUT
+at that point).
+
+| Corner | Load | VIN at 1 % low, as delivered | VIN at 1 % low, loop alone | Dropout voltage, loop alone |
+|---|---|---|---|---|
+| tt | 0.1 mA | 1.432 V | 1.196 V | 0.007 V |
+| tt | 1 mA | 1.432 V | 1.253 V | 0.065 V |
+| tt | 2 mA | 1.432 V | 1.308 V | 0.120 V |
+| ss_cold | 0.1 mA | 1.433 V | 1.200 V | 0.012 V |
+| ss_cold | 1 mA | 1.433 V | 1.274 V | 0.085 V |
+| ss_cold | 2 mA | 1.433 V | 1.338 V | 0.149 V |
+| ff_hot | 0.1 mA | 1.431 V | 1.194 V | 0.006 V |
+| ff_hot | 1 mA | 1.431 V | 1.241 V | 0.053 V |
+| ff_hot | 2 mA | 1.431 V | 1.288 V | 0.101 V |
+
+As delivered, the undervoltage detector's falling trip (about 1.43 V) sets
+the lowest usable VIN at every load, 95 to 143 mV above the VIN at which the
+loop itself runs out of headroom at 2 mA. Below the trip the macro powers
+down and VOUT decays through its load.
 
 ## 5 Typical curves
 
@@ -151,8 +275,8 @@ and ff_rchigh.
 
 ![Supply rejection](img/psrr.png)
 
-Rejection is weakest near 10 MHz, at about -8 dB, so supply ripple there
-reaches VOUT almost unattenuated.
+Rejection is weakest between 0.6 and 13 MHz, at -6.7 dB at worst (section 4),
+so supply ripple there reaches VOUT almost unattenuated.
 
 VOUT against load current and against VIN is shown at the five corners.
 
@@ -188,11 +312,15 @@ first while NBIAS is still clamped, so that the charge which the external
 source left on the IBIAS pin drains through the clamp. About 50 ns later a
 transistor-level delay in the EN buffer releases the other clamps together.
 VOUT then rises at the rate that stage 2 can pull the pass gate down, and
-settles to within 1 % of its final value 6.44 to 8.19 us after EN at 1 mA
-(row wakeup, 10 us). The target of 5 us is not reached at any corner, and
-stands in the pending list. VOUT does not overshoot on wake-up: its peak is
-1.2000 to 1.2013 V over the five corners (wakeup bench of the sign-off run). A
-falling EN engages every clamp at once.
+settles to within 1 % of its final value 6.52 to 8.75 us after EN at 1 mA
+(row wakeup, 10 us), and 6.53 to 9.00 us at 0.1 mA, the slowest at ss_cold
+(`signoff sim signoff/nevis_rail.toml wakeup --corner
+tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0 -j 3`, and the same with
+`--at iload=100u,2m`, on the core with the mirror return). The target of
+5 us is not reached at any corner, and stands in the pending list. VOUT does
+not overshoot on wake-up: its peak is 1.1999 to 1.2010 V over the five
+corners at 1 mA, and at most 1.2020 V at 0.1 mA. A falling EN engages every
+clamp at once.
 
 The undervoltage detector holds the same power-down state while VIN is below
 about 1.51 V, so a supply that ramps up with EN already high wakes the
@@ -211,8 +339,25 @@ falls again at about 1.42 V.
 
 ## 7 Application notes
 
-**EN.** EN is a CMOS input referred to VIN, and must be driven to VIN and to
-VSS. It was simulated through 1 kOhm with 10 ns edges. An EN held between the
+**EN.** EN is a CMOS input referred to VIN, and is best driven to VIN and to
+VSS. It was simulated through 1 kOhm with 10 ns edges. The EN buffer switches
+at the levels below, with no hysteresis, from DC sweeps of EN up and down
+with a 1 mA load (`signoff sim signoff/nevis_rail.toml en_input --corner
+tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0 -j 3`, extracted core after
+the mirror return was drawn; mismatch was not simulated). The pin draws no DC
+current in the models, since it sees MOS gates only, and its capacitance is
+read from an AC point at 1 MHz.
+
+| Corner | VIN | Switching level, rising and falling | Pin capacitance, EN low | Pin capacitance, EN high |
+|---|---|---|---|---|
+| tt | 1.8 V | 0.725 V | 6.8 fF | 11.1 fF |
+| ss_cold | 1.62 V | 0.655 V | 6.8 fF | 11.1 fF |
+| ff_hot | 1.98 V | 0.785 V | 6.9 fF | 11.1 fF |
+| ss_rclow | 1.62 V | 0.655 V | 6.8 fF | 11.1 fF |
+| ff_rchigh | 1.98 V | 0.785 V | 6.9 fF | 11.1 fF |
+
+The switching level lies at 0.40 VIN at every corner. VIH of 0.7 VIN and VIL
+of 0.3 VIN (section 3) keep 0.17 V or more from it. An EN held between the
 rails is treated in section 8.
 
 **VREF.** The reference sees MOS gates only, of the input pair and of the
@@ -220,6 +365,25 @@ undervoltage comparator, so its source may be resistive. The benches drive it
 through 50 kOhm with 2 pF at the pin. Any offset or noise of the reference
 appears at VOUT multiplied by two, and the output noise figures of section 4
 exclude it. The reference may start after the supply (section 6).
+
+At wake-up charge couples onto VREF from the MOS gates on it. Through the
+largest allowed source, 50 kOhm with 2 pF at the pin, the pin rises by 37 to
+50 mV and dips by 9 to 19 mV against its level before EN at 1 mA (wakeup
+bench, `signoff sim signoff/nevis_rail.toml wakeup --corner
+tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0 -j 3`, extracted core after
+the mirror return was drawn). At 0.1 and 2 mA (`--at iload=100u,2m`) the
+kick is the same within 0.1 mV, and wake-up takes up to 9.00 us at
+0.1 mA (ss_cold). A reference shared with other
+circuits sees this kick, and a source of lower impedance or more pin
+capacitance reduces it.
+
+| Corner | VREF rise at 1 mA | VREF dip at 1 mA | Wake-up to 1 % |
+|---|---|---|---|
+| tt | 39.0 mV | 9.8 mV | 7.56 us |
+| ss_cold | 37.1 mV | 9.2 mV | 8.75 us |
+| ff_hot | 49.8 mV | 19.5 mV | 6.52 us |
+| ss_rclow | 37.7 mV | 9.7 mV | 7.13 us |
+| ff_rchigh | 49.1 mV | 14.7 mV | 7.86 us |
 
 **IBIAS.** The macro sinks 1 uA into an NMOS diode. The benches feed it from a
 pfet_01v8 mirror of 4/4 um on VIN, with 0.5 pF at the pin. In power-down the
@@ -319,58 +483,83 @@ signoff/nevis_rail.toml model --corner C`, a command bench run by the
 sign-off at every corner) simulates the blocks, with the extracted core and
 the pass gate as its load, then runs the whole regulator's load sweep from
 0.1 to 2 mA, and prints the largest difference between the two over the
-sweep. The figures below come from its runs on 2026-12-25. The VOUT columns
-give VOUT - 1.2 V at 1 mA.
+sweep. The figures below come from `signoff sim signoff/nevis_rail.toml model
+--corner C --samples 0 -j 1` at each corner on the redrawn core (for tt, the
+nominal run of the 30-sample command of section 9). The VOUT columns give
+VOUT - 1.2 V at 1 mA.
 
 | Corner | Model error | Vos | Loop gain 0.1 mA | Loop gain 2 mA | VOUT model | VOUT transistors | Noise estimate | Noise transistors |
 |---|---|---|---|---|---|---|---|---|
-| tt | 0.016 mV | 0.165 mV | 83.5 dB | 82.5 dB | 0.329 mV | 0.329 mV | 68.7 uVrms | 67.7 uVrms |
-| ss_cold | 0.015 mV | 0.268 mV | 85.1 dB | 81.4 dB | 0.536 mV | 0.536 mV | 67.1 uVrms | 66.2 uVrms |
-| ff_hot | 0.064 mV | 0.015 mV | 77.3 dB | 79.2 dB | 0.031 mV | 0.029 mV | 70.6 uVrms | 69.6 uVrms |
-| ss_rclow | 0.005 mV | 0.044 mV | 87.4 dB | 83.6 dB | 0.088 mV | 0.088 mV | 58.2 uVrms | 57.6 uVrms |
-| ff_rchigh | 0.220 mV | 0.630 mV | 69.8 dB | 73.9 dB | 1.260 mV | 1.260 mV | 80.8 uVrms | 79.4 uVrms |
+| tt | 0.014 mV | 0.082 mV | 84.1 dB | 83.1 dB | 0.165 mV | 0.165 mV | 67.4 uVrms | 66.5 uVrms |
+| ss_cold | 0.006 mV | 0.141 mV | 86.0 dB | 82.2 dB | 0.283 mV | 0.283 mV | 64.5 uVrms | 63.7 uVrms |
+| ff_hot | 0.059 mV | -0.041 mV | 77.9 dB | 79.6 dB | -0.082 mV | -0.082 mV | 70.2 uVrms | 69.2 uVrms |
+| ss_rclow | 0.004 mV | -0.055 mV | 88.2 dB | 84.3 dB | -0.110 mV | -0.110 mV | 56.8 uVrms | 56.3 uVrms |
+| ff_rchigh | 0.186 mV | 0.521 mV | 71.0 dB | 74.7 dB | 1.042 mV | 1.042 mV | 80.0 uVrms | 78.7 uVrms |
 
 The row model_agreement holds the model error to at most 1 mV at every
-corner. The largest error, 0.22 mV at ff_rchigh, comes from taking the core's
-gain at the 1 mA gate voltage for the whole sweep, where it falls from 56 to
-50 dB across the gate range. The model's loop gain agrees with Tian's method
-within 0.1 dB at tt (83.37 and 82.56 dB from `signoff sim
-signoff/nevis_rail.toml loop --corner tt --at iload=100u,2m`).
+corner. The largest error, 0.19 mV at ff_rchigh, comes from taking the
+core's gain at the 1 mA gate voltage for the whole sweep, where it rises from
+51.4 to 56.8 dB across the gate range. The model's loop gain agrees with
+Tian's method within 0.1 dB at tt (84.10 and 83.19 dB at 0.1 and 2 mA from
+`signoff sim signoff/nevis_rail.toml loop --corner tt --at iload=100u,2m
+--samples 0 -j 2`). Row model_every_sample holds the model to each of 30
+mismatch samples at tt, each built from that sample's own block runs,
+within 0.1 mV. `signoff sim signoff/nevis_rail.toml model --corner tt
+--samples 30 -j 3` met it with 0.009 to 0.025 mV. A model that ignored the
+sample would miss by at least half the sample's own load regulation, more
+than 0.12 mV, and by the sample's offset besides.
 
 The noise part is an estimate from .noise. The core's noise referred to FB,
-the divider's noise at FB and the bias source's noise are each taken through
-the closed-loop gain from FB to VOUT, from an AC run with the loop opened at
-FB, and integrated from 100 Hz to 100 kHz. At tt the core gives 60.4 uVrms,
-the divider 28.7 uVrms and the bias 15.4 uVrms of the 68.7 uVrms total.
+the divider's noise at FB and the noise of the bench's IBIAS source are each
+taken through the closed-loop gain from FB to VOUT, from an AC run with the
+loop opened at FB, and integrated from 100 Hz to 100 kHz. The IBIAS source
+is the kit PMOS mirror of the testbench, outside the macro, so its share
+belongs to the bias current that the SoC supplies. At tt the macro's core
+gives 59.2 uVrms and the divider 28.7 uVrms, and the bench's IBIAS source
+adds 14.4 uVrms, of the 67.4 uVrms total (model bench at tt, the nominal
+run of the 30-sample command). The macro's own share is 65.8 uVrms.
 
 `make yield` draws 100,000 samples from the model at each corner, with numpy
 seed 1. Each corner keeps the offset, ratio and load error of its own model
-bench run, and the offset and ratio are drawn about them with the spreads of a
-30-sample fixed-seed mismatch run of the model bench at tt (offset sigma
-1.036 mV, ratio sigma 1.97e-4). A draw counts as good if VOUT stays within
-the band at every load from 0.1 to 2 mA. The run of 2026-12-25 gave the
-figures below.
+bench run. The offset and the ratio of the 30-sample mismatch run of the
+model bench at tt are taken as pairs, as deviations from the tt run without
+mismatch, because the two are correlated (r = +0.33 in these samples; the
+design review of the drawn core found -0.26 to -0.29 before the mirror
+return was drawn). The draws
+resample the pairs with a normal kernel of their own covariance (a smoothed
+bootstrap), which keeps their mean and covariance and most of their skew.
+A draw or a sample counts as good if VOUT stays within the band at every
+load from 0.1 to 2 mA.
 
-| Corner | Mean at 1 mA | Sigma at 1 mA | Within 1 % | Within 2 % |
-|---|---|---|---|---|
-| tt | 0.320 mV | 2.118 mV | 100,000 of 100,000 | 100,000 of 100,000 |
-| ss_cold | 0.529 mV | 2.125 mV | 100,000 of 100,000 | 100,000 of 100,000 |
-| ff_hot | 0.030 mV | 2.126 mV | 100,000 of 100,000 | 100,000 of 100,000 |
-| ss_rclow | 0.086 mV | 2.124 mV | 100,000 of 100,000 | 100,000 of 100,000 |
-| ff_rchigh | 1.266 mV | 2.122 mV | 100,000 of 100,000 | 100,000 of 100,000 |
+The share of draws inside a band rests on the shape drawn from 30 samples,
+and is only a point estimate. The yield is therefore stated as a lower bound
+from the count of samples inside the band, the one-sided Clopper-Pearson
+bound at 95 % confidence, with each of the 30 samples moved to the corner's
+systematic figures. The table gives the run of `python3 -m model.montecarlo`
+on the model runs above, the 30-sample run and the 200 load-bench samples of
+section 4 (the same steps as `make yield` after `make sigma`).
 
-The 1 % band (12 mV) lies more than 5 sigma from every corner's mean, so no
-draw fell outside it, and the yield is resolved only to 1 in 100,000. The
-model predicts a sigma of 2.118 mV at tt, against 2.221 mV for the
-transistors over the same 30 samples (row output_sigma). Run sample by sample
-on each sample's own blocks, the model gives 2.242 mV, and its largest error
-over the load sweep in any of the 30 samples is 0.34 mV. The draws treat
-offset and ratio as independent normal deviations, and the 0.12 mV between
-the drawn and the sample-by-sample sigma was not traced further.
+| Corner | Mean at 1 mA | Sigma at 1 mA | Draws within 1 % | Samples within 1 % | Yield within 1 %, at least |
+|---|---|---|---|---|---|
+| tt | -0.291 mV | 2.235 mV | 100,000 of 100,000 | 30 of 30 | 90.5 % |
+| ss_cold | -0.189 mV | 2.230 mV | 100,000 of 100,000 | 30 of 30 | 90.5 % |
+| ff_hot | -0.552 mV | 2.234 mV | 100,000 of 100,000 | 30 of 30 | 90.5 % |
+| ss_rclow | -0.586 mV | 2.232 mV | 100,000 of 100,000 | 30 of 30 | 90.5 % |
+| ff_rchigh | +0.567 mV | 2.229 mV | 100,000 of 100,000 | 30 of 30 | 90.5 % |
 
-The histogram below shows VOUT - 1.2 V at 1 mA over the 30 mismatch samples
-of the load bench at tt, with the model's normal distribution from `make
-yield` drawn over it.
+The 2 % band gives the same counts. At tt the 200 load-bench samples of seeds
+7 and 11 all lie within 1 % at every load (the largest is 8.02 mV), which
+bounds the yield within 1 % at tt at 98.5 % or more at 95 % confidence. That
+is the most that 200 samples can show: a bound of 99.9 % would need about
+3,000 samples with none outside. The model predicts a sigma of 2.235 mV at
+tt, against 2.234 mV from the same 30 samples of the transistors and 2.234 mV
+from the model sample by sample. Its largest error over the load sweep in any
+of the 30 samples is 0.025 mV.
+
+The histogram below is from `make curves` of 2026-12-25, made before the
+mirror return was drawn and before the joint draws. It shows VOUT - 1.2 V at
+1 mA over the 30 mismatch samples of the load bench at tt of that core, with
+the normal distribution that the model then drew.
 
 ![Output error under mismatch](img/output_error_histogram.png)
 
@@ -384,7 +573,7 @@ configurations. Only a run whose last line reads SIGNOFF PASS is signed off.
 | Configuration | What it checks |
 |---|---|
 | signoff/ea_core.toml | the drawn core alone at tt, ss_cold and ff_hot: DRC in the kit's KLayout deck and in Magic, LVS against the block netlists, a capacitance-only extraction, row core_gain_1k, and the layout fault |
-| signoff/nevis_rail.toml | every row of the regulator at the five corners on the extracted core, 30 fixed-seed mismatch samples for output_sigma and the undervoltage trip, the model bench at every corner, and the two circuit faults |
+| signoff/nevis_rail.toml | every row of the regulator at the five corners on the extracted core, 30 fixed-seed mismatch samples for output_sigma, the undervoltage trip and model_every_sample, the model bench at every corner, and the two circuit faults |
 
 The planted faults are patches that the sign-off applies to a copy of the
 project. Each must turn a passing check into a failing one.
@@ -398,8 +587,10 @@ project. Each must turn a passing check into a failing one.
 Runs too long for CI are make targets, and their results are recorded here
 and in the design review record: `make crossings` (each outer corner at the
 other end of the temperature and supply ranges, design review record,
-section 4), `make yield` (section 9), `make abnormal` (section 8) and `make
-curves` (section 5).
+section 4), `make sigma` (100 load-bench samples of each of two seeds,
+section 4), `make yield` (section 9), `make wire-resistance` (the load bench
+on the core extracted with wire resistance, design review record, section
+6.1), `make abnormal` (section 8) and `make curves` (section 5).
 
 The macro holds no synthesised logic. EN is combined with the undervoltage
 detector's output in a transistor-level NAND and buffered in transistors,
@@ -421,7 +612,7 @@ The open items stand in signoff/pending as listed below.
 |---|---|
 | load_step_min_1us, load_step_peak_1us | stage 2 is class A, so a load edge of 1 us takes VOUT to 0.824 V and 1.494 V (section 7); four attempts at a fast gate path are recorded in doc/notes/fast-gate-path.md, and none was merged |
 | fast_path_active_margin | the loop row with the fast gate path held active waits for a merged path |
-| wakeup_target_5us | wake-up takes 6.44 to 8.19 us against the 5 us target, set by the same class-A slew of the gate; the 10 us row is met |
+| wakeup_target_5us | wake-up takes 6.52 to 8.75 us at 1 mA against the 5 us target, set by the same class-A slew of the gate; the 10 us row is met |
 
 The state of sign-off on 2026-12-25 is given below. `signoff run
 signoff/ea_core.toml` and `signoff run signoff/nevis_rail.toml` are from
