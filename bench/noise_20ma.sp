@@ -39,6 +39,13 @@ if abs(v(VOUT) - 1.2) > 0.1
   echo "Error: VOUT is more than 100 mV from 1.2 V at the operating point, so the loop is not regulating"
   quit 1
 end
+* The operating point at ff_rchigh converges only through ngspice's
+* transient fallback, which can stop short of the settled loop.
+let fb_error = abs(v(xdut.fb) - v(VREF))
+if fb_error > 5m
+  echo "Error: FB is more than 5 mV from VREF, so the operating point is not a settled, regulating one"
+  quit 1
+end
 
 * integrated output noise
 noise v(VOUT) v.xref.vsrc dec 20 100 100k

@@ -14,7 +14,6 @@ keeps its mismatch draw from the first reading to the last.
 """
 
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -22,6 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ModelError, spice  # noqa: E402
+from model.statistics import log_figures  # noqa: E402
 
 LOAD       = 1e-3     # A, as the trimmed row
 PROBE_CODE = 0        # the far end of the long side
@@ -29,7 +29,6 @@ SETTLE     = 25e-6    # s, length of each load transient
 WINDOW     = 23e-6    # s, start of the VOUT average
 
 FIGURES = ["error_mv", "code", "vout_code16_mv", "step_mv", "vout_trimmed_mv", "search_loads"]
-FIGURE  = re.compile(r"^(\w+) = (\S+)$")
 
 CELLS = ["bench/fixture.spice", "circuit/power_control.spice",
          "circuit/ea_core_20ma.spice", "circuit/nevis_rail_20ma.spice"]
@@ -183,24 +182,6 @@ echo "search_loads = $&loads"
 # Command line
 # ---------------------------------------------------------------------------
 
-def figures(lines):
-    """The search's figures from the ngspice log, each exactly once."""
-    found = {}
-    for line in lines:
-        match = FIGURE.match(line.strip())
-        if match and match.group(1) in FIGURES:
-            if match.group(1) in found:
-                raise ModelError(f"{match.group(1)} is printed twice")
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{match.group(1)} is not a number: '{match.group(2)}'") from None
-    missing = [name for name in FIGURES if name not in found]
-    if missing:
-        raise ModelError(f"the search printed no {', '.join(missing)}")
-    return found
-
-
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
@@ -212,7 +193,8 @@ def main():
 
     try:
         spice.prepare(folder)
-        found = figures(spice.run(folder, "trim", deck(header, netlist)))
+        spice.run(folder, "trim", deck(header, netlist))
+        found = dict(zip(FIGURES, log_figures(folder / "trim.log", FIGURES)))
     except ModelError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

@@ -58,3 +58,12 @@ seen here. `signoff sim signoff/nevis_rail_20ma.toml load --corner
 ff_rchigh,ff_hot,ss_rclow,ss_cold,tt -j 6 --samples 0` then converged at
 every point without gmin stepping and met every row on the schematic (2.79
 mV output error and 1.43 mV regulation at ff_rchigh, 1.98 V).
+
+The noise bench meets the same difficulty at one point. In `signoff run
+signoff/nevis_rail_20ma.toml` its operating point at ff_rchigh, 1 mA,
+converged only through ngspice's transient fallback, which signoff reports as
+a note. The bench now stops with an error when FB is more than 5 mV from
+VREF, as the loop bench does. At ff_rchigh FB passed that check, and the
+output noise, 82.1 uVrms, was the same to 0.01 uVrms with reltol 1e-5 (whose
+operating point fell back too), so the figure stands. The fallback itself
+stays until the operating point of the schematic core converges directly.
