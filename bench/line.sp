@@ -26,7 +26,12 @@ isink   VOUT  0  dc {iload}
 
 * DC sweeps at the default reltol of 1e-3 jump by up to 0.8 mV at single
 * points under mismatch; at 1e-5 the sweeps are smooth and no slower.
-.options reltol=1e-5
+* At ss corners under mismatch each point needs gmin stepping, whose steps
+* at reltol 1e-5 take more than the default 50 iterations; where they fail,
+* ngspice falls back to a transient operating point that ends before the
+* loop settles (doc/notes/dc-sweep-transient-fallback.md). itl2=200 lets
+* the stepping finish.
+.options reltol=1e-5 itl2=200
 
 * The loop has other operating points with the gate at a rail, so the
 * solver starts near regulation.
@@ -45,6 +50,17 @@ if abs(sweep[0] - 1.62) > 1u | abs(sweep[last] - 1.98) > 1u
 end
 if vecmax(abs(v(VOUT) - 1.2)) > 0.1
   echo "Error: VOUT is more than 100 mV from 1.2 V in the supply sweep, so the loop is not regulating"
+  quit 1
+end
+
+* A point that did not converge puts a second difference of 6.7 mV or more
+* into the sweep (doc/notes/dc-sweep-transient-fallback.md); the converged
+* supply sweeps of the five corners stay under 0.05 mV.
+let vo = v(VOUT)
+let n = length(vo)
+let kink = vecmax(abs(vo[2,n-1] - 2*vo[1,n-2] + vo[0,n-3]))
+if kink > 1m
+  echo "Error: the second difference of VOUT along the supply sweep exceeds 1 mV, so a DC point did not converge"
   quit 1
 end
 

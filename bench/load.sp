@@ -24,7 +24,12 @@ isink   VOUT  0  dc 0.1m
 
 * DC sweeps at the default reltol of 1e-3 jump by up to 0.8 mV at single
 * points under mismatch; at 1e-5 the sweeps are smooth and no slower.
-.options reltol=1e-5
+* At ss corners under mismatch each point needs gmin stepping, whose steps
+* at reltol 1e-5 take more than the default 50 iterations; where they fail,
+* ngspice falls back to a transient operating point that ends before the
+* loop settles (doc/notes/dc-sweep-transient-fallback.md). itl2=200 lets
+* the stepping finish.
+.options reltol=1e-5 itl2=200
 
 * The loop has other operating points with the gate at a rail, so the
 * solver starts near regulation.
@@ -38,6 +43,18 @@ dc isink 0.1m 2m 0.05m
 let error_v = abs(v(VOUT) - 1.2)
 if vecmax(error_v) > 0.1
   echo "Error: VOUT is more than 100 mV from 1.2 V in the load sweep, so the loop is not regulating"
+  quit 1
+end
+
+* A point that did not converge puts a second difference of 6.7 mV or more
+* into the sweep (doc/notes/dc-sweep-transient-fallback.md); converged
+* sweeps reach at most 0.15 mV, at the first points at ff_rchigh under
+* mismatch, where VOUT bends most with load.
+let vo = v(VOUT)
+let n = length(vo)
+let kink = vecmax(abs(vo[2,n-1] - 2*vo[1,n-2] + vo[0,n-3]))
+if kink > 1m
+  echo "Error: the second difference of VOUT along the load sweep exceeds 1 mV, so a DC point did not converge"
   quit 1
 end
 

@@ -11,7 +11,11 @@ nevis-rail 20 mA output noise
 .param iload=1m
 
 * KLU gives wrong .noise results, so the Sparse solver is used.
-.option sparse
+* At ff_rchigh the operating point's gmin steps need more than the default
+* 100 iterations; without itl1=300 ngspice falls back to a transient
+* operating point that stops short of the settled loop
+* (doc/notes/dc-sweep-transient-fallback.md).
+.option sparse itl1=300
 
 * supply and sense
 vvin    vin_src 0    {vdd}
@@ -39,8 +43,8 @@ if abs(v(VOUT) - 1.2) > 0.1
   echo "Error: VOUT is more than 100 mV from 1.2 V at the operating point, so the loop is not regulating"
   quit 1
 end
-* The operating point at ff_rchigh converges only through ngspice's
-* transient fallback, which can stop short of the settled loop.
+* An operating point taken from ngspice's transient fallback can stop short
+* of the settled loop.
 let fb_error = abs(v(xdut.fb) - v(VREF))
 if fb_error > 5m
   echo "Error: FB is more than 5 mV from VREF, so the operating point is not a settled, regulating one"

@@ -433,6 +433,23 @@ seed 11. All 200 samples of the two seeds stay within 8.02 mV of 1.2 V at
 every load, so the yield within 1 % at tt is at least 98.5 % at
 95 % confidence (one-sided Clopper-Pearson bound of 200 good in 200).
 
+The output sigma at the four other corners, 30 samples each (`signoff sim
+signoff/nevis_rail.toml load --corner C --samples 30 -j 4`), first came out
+wrong at the ss corners: 22 of their 60 samples took one or more sweep
+points from ngspice's transient fallback, which ends before the loop
+settles, and one ss_cold sample stopped the run. The load and line benches
+and the model's decks now allow each gmin step 200 iterations (itl2=200),
+which removed every fallback, and the load and line benches stop when the
+second difference of VOUT along the sweep exceeds 1 mV (design note "Load
+sweep points taken from a transient fallback at ss corners"). With that the
+sigma is 2.19 mV at ss_cold, 2.27 mV at ff_hot, 2.18 mV at ss_rclow and
+2.34 mV at ff_rchigh, beside 2.23 mV at tt. The run logs of the row's 30
+samples at tt in the sign-off run hold no fallback. The logs of the 200
+samples of the two seeds above were not kept, but their load regulation,
+0.26 to 0.47 mV (section 6.4), shows no point taken from a fallback, which
+put the load regulation at 4.5 mV or more in every sample where it was
+seen.
+
 The model's Monte Carlo now takes the offset and the ratio of the 30-sample
 model run as pairs, as deviations from the tt run without mismatch, and
 resamples the pairs with a normal kernel of their own covariance, so the
@@ -521,10 +538,11 @@ VREF kick beside their rows' figures.
      - model bench at tt
 
 Left open: dropout was run at tt, ss_cold and ff_hot only; the EN levels,
-the VREF kick and the dropout were not run under mismatch; the datasheet's
-curves (`make curves`) were not drawn again after the mirror return; and the
-main table of datasheet section 4 and its per-corner table still come from
-the sign-off run made before the mirror return. Load regulation under
+the VREF kick and the dropout were not run under mismatch; and the
+datasheet's curves (`make curves`) were not drawn again after the mirror
+return. The main table of datasheet section 4 and its per-corner table now
+come from the sign-off run of .ci/run with the mirror return and from
+per-corner runs of the same day. Load regulation under
 mismatch at ff_rchigh reached 2.96 mV in one of 30 samples, against the
 3 mV that row load_regulation holds without mismatch.
 

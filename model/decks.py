@@ -33,8 +33,9 @@ set wr_singlescale
 """
 
 # DC sweeps at the default reltol of 1e-3 jump by up to 0.8 mV at single
-# points under mismatch, as the load bench's do
-RELTOL = ".options reltol=1e-5\n"
+# points under mismatch, as the load bench's do; itl2=200 lets the gmin
+# stepping of each point finish at ss corners, as in the load bench
+RELTOL = ".options reltol=1e-5 itl2=200\n"
 
 
 def _head(title, header, netlist, *extra):

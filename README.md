@@ -81,40 +81,43 @@ detector and the EN buffer (signoff prints "on the schematic" and names those
 four cells). The table gives the worst figure over the corners that each row
 names, read from spec/values.csv of `signoff run signoff/nevis_rail.toml` and
 `signoff run signoff/ea_core.toml`, run by .ci/run on a clean clone on
-2026-12-25. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R
-and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V, -20 C, ss with
-low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and C). The output
-sigma at the other corners, and the figures listed after the table, come from
-`signoff sim signoff/nevis_rail.toml BENCH --corner C` for each corner, run the
-same day after `make layout`. Rows marked as the project's own are not in the
-specification but are held the same way.
+2026-12-25 with the stage 1 mirror return of the design review record,
+section 6 (W1). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V, -20 C,
+ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and C). The
+output sigma at the other corners comes from `signoff sim
+signoff/nevis_rail.toml load --corner C --samples 30 -j 4` for each corner,
+and the line regulation from `signoff sim signoff/nevis_rail.toml line
+--corner C`, run the same day after `make layout`. Rows marked as the
+project's own are not in the specification but are held the same way.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Output error, typical | at most 5 mV | 0.564 mV | tt | extracted core |
-| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 2.29 mV | ff_rchigh, 1.98 V | extracted core |
-| Load regulation, 0.1 to 2 mA | at most 3 mV | 1.39 mV | ff_rchigh | extracted core |
-| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.22 mV at tt; 2.27 mV at ff_rchigh, the highest of the five | tt | extracted core |
-| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.2 deg | ff_rchigh, 2 mA | extracted core |
-| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.19 us | ss_cold | extracted core |
-| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -63.4 dB | ff_rchigh | extracted core |
-| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.2 dB | ff_rchigh | extracted core |
+| Output error, typical | at most 5 mV | 0.382 mV | tt | extracted core |
+| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 1.97 mV | ff_rchigh, 1.98 V | extracted core |
+| Load regulation, 0.1 to 2 mA | at most 3 mV | 1.24 mV | ff_rchigh | extracted core |
+| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.23 mV at tt; ss_cold 2.19, ff_hot 2.27, ss_rclow 2.18 and ff_rchigh 2.34 mV, the highest of the five | tt | extracted core |
+| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.3 deg | ff_rchigh, 2 mA | extracted core |
+| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.75 us | ss_cold | extracted core |
+| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -64.1 dB | ff_rchigh | extracted core |
+| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.4 dB | ff_rchigh | extracted core |
 | Shutdown VIN current | at most 1 uA | 0.0116 uA | ff_hot | extracted core |
-| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 25.1 uA | tt, 0.1 mA | extracted core |
-| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 79.4 uVrms | ff_rchigh, 1 mA | extracted core |
-| Model against transistors, output error over the load sweep | at most 1 mV | 0.220 mV | ff_rchigh | model against extracted core |
-| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 13.5 deg | ss_rclow, 0.1 mA | extracted core |
-| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1418 V | ff_rchigh | extracted core |
-| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.2535 V | ff_rchigh | extracted core |
-| Lowest VOUT on a load step with 1 us edges (project's own) | at least 1.14 V | **missed**: 0.8237 V | ff_hot | extracted core |
-| Highest VOUT on a load step with 1 us edges (project's own) | at most 1.26 V | **missed**: 1.4938 V | ff_rchigh | extracted core |
-| VOUT peak to peak before each step edge and at the end, 10 us and 1 us edges (project's own) | at most 1 mV | 0.00063 mV | ff_rchigh, 10 us | extracted core |
-| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2031 V | ff_rchigh, 100 us | extracted core |
-| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, every pulse | extracted core |
-| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2023 V | ff_rchigh, every ramp | extracted core |
+| Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 24.4 uA | tt, 0.1 mA | extracted core |
+| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 78.7 uVrms | ff_rchigh, 1 mA | extracted core |
+| Model against transistors, output error over the load sweep | at most 1 mV | 0.186 mV | ff_rchigh | model against extracted core |
+| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 12.8 deg | ss_rclow, 0.1 mA | extracted core |
+| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1413 V | ff_rchigh | extracted core |
+| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.2526 V | ff_rchigh | extracted core |
+| Lowest VOUT on a load step with 1 us edges (project's own) | at least 1.14 V | **missed**: 0.7831 V | ff_hot | extracted core |
+| Highest VOUT on a load step with 1 us edges (project's own) | at most 1.26 V | **missed**: 1.4905 V | ff_rchigh | extracted core |
+| VOUT peak to peak before each step edge and at the end, 10 us and 1 us edges (project's own) | at most 1 mV | 0.0023 mV | ff_rchigh, 10 us | extracted core |
+| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2028 V | ff_rchigh, 100 us | extracted core |
+| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2020 V | ff_rchigh, every pulse | extracted core |
+| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2020 V | ff_rchigh, every ramp | extracted core |
 | Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, -20 C | extracted core |
 | Rising trip of the undervoltage detector, 30 mismatch samples (project's own) | at most 1.62 V | 1.523 V | tt, sample 18 | extracted core |
-| Gain of the core alone from FB to the gate at 1 kHz (project's own, signoff/ea_core.toml) | 20 to 32 dB | 25.40 to 26.10 dB | ff_hot, ss_cold | extracted core |
+| Model against transistors in each of 30 mismatch samples, the model built from that sample's own block runs (project's own) | at most 0.1 mV | 0.0254 mV | tt, sample 11 | model against extracted core |
+| Gain of the core alone from FB to the gate at 1 kHz (project's own, signoff/ea_core.toml) | 20 to 32 dB | 25.39 to 26.10 dB | ff_hot, ss_cold | extracted core |
 
 The two load-step rows with 1 us edges are missed and stand in
 signoff/pending: stage 2 is still class A, and four attempts at a fast gate
@@ -123,20 +126,22 @@ held active waits for it.
 
 Figures recorded beside the rows, from the same runs:
 
-- Wake-up to within 1 % at 1 mA, against a target of 5 us: tt 7.31 us,
-  ss_cold 8.19 us, ff_hot 6.44 us, ss_rclow 6.72 us, ff_rchigh 7.73 us. The
+- Wake-up to within 1 % at 1 mA, against a target of 5 us: tt 7.56 us,
+  ss_cold 8.75 us, ff_hot 6.52 us, ss_rclow 7.13 us, ff_rchigh 7.86 us. The
   target is reached at no corner; the 10 us row holds at every one.
 - Settling of VOUT to within 1 % of its next level, timed from the start of
   the edge, rising load then falling load: with 10 us edges 1.05 to 2.19 us
-  and 11.05 to 12.63 us; with 1 us edges 3.21 to 5.29 us and 3.23 to 4.35 us.
-- With 100 ns edges (`loadstep --at tedge=100n`) the loop does not hold VOUT:
-  it falls to between -0.51 V (ss_cold) and -0.91 V (ff_hot) and peaks at
-  1.56 V (ss_rclow) to 1.695 V (ff_rchigh). The bench's load is an ideal
-  current source, which keeps drawing 2 mA from the 100 pF load as VOUT
-  passes through 0 V; a resistive or transistor load would stop near 0 V.
-  No row is set on 100 ns edges.
-- Line regulation at 1 mA over 1.62 to 1.98 V (`line`): 0.049 mV (ss_rclow)
-  to 0.225 mV (ff_rchigh); the specification sets no row on it.
+  and 11.09 to 12.65 us; with 1 us edges 3.31 to 5.31 us and 3.25 to 4.39 us.
+- With 100 ns edges (`signoff sim signoff/nevis_rail.toml loadstep --corner
+  C --at tedge=100n`, run for each corner the same day) the loop does not
+  hold VOUT: it falls to between -0.76 V (ss_cold) and -0.96 V (ss_rclow)
+  and peaks at 1.56 V (ss_rclow) to 1.69 V (ff_rchigh). The bench's load is
+  an ideal current source, which keeps drawing 2 mA from the 100 pF load as
+  VOUT passes through 0 V; a resistive or transistor load would stop near
+  0 V. No row is set on 100 ns edges.
+- Line regulation at 1 mA over 1.62 to 1.98 V (`line`): 0.043 mV (ss_rclow)
+  to 0.201 mV (ff_rchigh), 0.064 mV at tt; the specification sets no row on
+  it.
 
 The thinnest figures at the crossings of the ranges, from `make crossings`,
 are in the design review record, section 4. The datasheet, doc/datasheet.md,

@@ -110,7 +110,8 @@ Every figure in this section comes from the transistor-level benches of
 signoff/nevis_rail.toml with the error-amplifier core simulated as Magic's
 extraction of its layout, wire capacitance included, beside the schematics of
 the pass device, the divider, the undervoltage detector and the EN buffer. The
-run is `signoff run signoff/nevis_rail.toml` of 2026-12-25 (SIGNOFF OPEN, with
+run is `signoff run signoff/nevis_rail.toml` made by .ci/run on a clean clone
+on 2026-12-25 with the stage 1 mirror return of section 1 (SIGNOFF OPEN, with
 the pending items of section 10), and the figures are read from its
 spec/values.csv. The corners are listed below.
 
@@ -127,25 +128,29 @@ corners. Rows marked with a limit are held by the sign-off.
 
 | Parameter | Conditions | Min | Typ | Max | Limit | Unit |
 |---|---|---|---|---|---|---|
-| Output voltage error | 0.1 to 2 mA, VIN 1.62 and 1.98 V, largest over the sweep | 0.23 | 0.60 | 2.29 | 10 (5 at tt) | mV |
-| Load regulation | 0.1 to 2 mA | 0.22 | 0.34 | 1.39 | 3 | mV |
-| Line regulation | 1.62 to 1.98 V, 1 mA | 0.049 | 0.071 | 0.225 | | mV |
-| Output sigma before trim | 1 mA, 30 mismatch samples, fixed seeds | | 2.23 | | 4 | mV |
-| Phase margin | 0.1 and 2 mA, Tian's method at the pass gate | 55.2 | 55.6 | 68.4 | at least 50 | deg |
-| Lowest 180 + phase below crossover | 0.1 and 2 mA | 13.5 | 16.7 | 22.3 | at least 0 | deg |
-| Wake-up from EN to within 1 % | 1 mA | 6.44 | 7.31 | 8.19 | 10 | us |
-| PSRR at 1 kHz | 2 mA, VIN 1.62 V | -72.9 | -70.1 | -63.4 | -45 | dB |
-| PSRR at 10 kHz | 2 mA, VIN 1.62 V | -55.5 | -53.0 | -50.2 | -30 (stretch) | dB |
-| Quiescent current | worst of 0.1, 1 and 2 mA, load excluded | 24.1 | 25.1 | 26.1 | 35 at tt | uA |
+| Output voltage error | 0.1 to 2 mA, VIN 1.62 and 1.98 V, largest over the sweep | 0.18 | 0.42 | 1.97 | 10 (5 at tt) | mV |
+| Load regulation | 0.1 to 2 mA | 0.20 | 0.32 | 1.24 | 3 | mV |
+| Line regulation | 1.62 to 1.98 V, 1 mA | 0.043 | 0.064 | 0.201 | | mV |
+| Output sigma before trim | 1 mA, 30 mismatch samples, fixed seeds | 2.18 | 2.23 | 2.34 | 4 at tt | mV |
+| Phase margin | 0.1 and 2 mA, Tian's method at the pass gate | 55.3 | 55.3 | 68.2 | at least 50 | deg |
+| Lowest 180 + phase below crossover | 0.1 and 2 mA | 12.8 | 15.9 | 22.2 | at least 0 | deg |
+| Wake-up from EN to within 1 % | 1 mA | 6.52 | 7.56 | 8.75 | 10 | us |
+| PSRR at 1 kHz | 2 mA, VIN 1.62 V | -73.8 | -70.7 | -64.1 | -45 | dB |
+| PSRR at 10 kHz | 2 mA, VIN 1.62 V | -56.2 | -53.4 | -50.4 | -30 (stretch) | dB |
+| Quiescent current | worst of 0.1, 1 and 2 mA, load excluded | 22.9 | 24.4 | 25.8 | 35 at tt | uA |
 | Shutdown VIN current | EN low | 0.00006 | 0.0001 | 0.0116 | 1 at ff_hot | uA |
-| Output noise | 100 Hz to 100 kHz, 1 mA, reference excluded, the bench's IBIAS source included (section 9), from .noise | 57.6 | 67.7 | 79.4 | 150 (stretch) | uVrms |
-| Load step, lowest VOUT | 0.1 to 2 mA in 10 us | 1.1418 | 1.1573 | 1.1688 | at least 1.14 | V |
-| Load step, highest VOUT | 2 to 0.1 mA in 10 us | 1.2208 | 1.2323 | 1.2535 | at most 1.26 | V |
+| Output noise | 100 Hz to 100 kHz, 1 mA, reference excluded, the bench's IBIAS source included (section 9), from .noise | 56.2 | 66.5 | 78.7 | 150 (stretch) | uVrms |
+| Load step, lowest VOUT | 0.1 to 2 mA in 10 us | 1.1413 | 1.1567 | 1.1679 | at least 1.14 | V |
+| Load step, highest VOUT | 2 to 0.1 mA in 10 us | 1.2206 | 1.2320 | 1.2526 | at most 1.26 | V |
 | Undervoltage release, rising VIN | -20 and 85 C | 1.507 | 1.508 | 1.508 | at most 1.62 | V |
 
-The sigma row's 2.23 mV comes from `signoff sim signoff/nevis_rail.toml load
---corner tt -j 3` on the core with the mirror return of section 1, and the
-other rows of the table from the sign-off run named above, made before it.
+The sign-off run holds the output sigma at tt only; its figures at the
+other corners, in the Min and Max columns, come from `signoff sim
+signoff/nevis_rail.toml load --corner C --samples 30 -j 4` for each corner,
+and the line regulation from `line --corner C`, run the same day on the
+same core with the load and line benches' gmin stepping allowed 200
+iterations a step (design note "Load sweep points taken from a transient
+fallback at ss corners").
 The output sigma rests on 30 samples in the row. Over 100 samples of each
 of two further seeds on the extracted core (`signoff sim
 signoff/nevis_rail.toml load --corner tt --samples 100 --seed S -j 3`, S = 7
@@ -170,11 +175,11 @@ specification sets a row.
 
 | Corner | Iq at 0.1 mA (uA) | Iq at 2 mA (uA) | PSRR 1 kHz (dB) | PSRR 10 kHz (dB) | Shutdown (uA) |
 |---|---|---|---|---|---|
-| tt | 25.09 | 24.55 | -70.1 | -53.0 | 0.00010 |
-| ss_cold | 24.13 | 23.56 | -69.0 | -51.4 | 0.00006 |
-| ff_hot | 26.11 | 25.54 | -69.7 | -54.3 | 0.0116 |
-| ss_rclow | 24.85 | 24.28 | -72.9 | -55.5 | 0.00006 |
-| ff_rchigh | 25.42 | 24.86 | -63.4 | -50.2 | 0.0116 |
+| tt | 24.38 | 23.87 | -70.7 | -53.4 | 0.00010 |
+| ss_cold | 22.91 | 22.39 | -70.0 | -52.2 | 0.00006 |
+| ff_hot | 25.80 | 25.25 | -70.2 | -54.5 | 0.0116 |
+| ss_rclow | 23.63 | 23.11 | -73.8 | -56.2 | 0.00006 |
+| ff_rchigh | 25.12 | 24.57 | -64.1 | -50.4 | 0.0116 |
 
 Supply rejection was also read from 10 Hz to 100 MHz, at 20 points a decade,
 at VIN 1.62 V and both ends of the load range (`signoff sim

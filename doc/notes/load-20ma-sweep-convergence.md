@@ -65,5 +65,10 @@ converged only through ngspice's transient fallback, which signoff reports as
 a note. The bench now stops with an error when FB is more than 5 mV from
 VREF, as the loop bench does. At ff_rchigh FB passed that check, and the
 output noise, 82.1 uVrms, was the same to 0.01 uVrms with reltol 1e-5 (whose
-operating point fell back too), so the figure stands. The fallback itself
-stays until the operating point of the schematic core converges directly.
+operating point fell back too). Both fell back, so that comparison did not
+test the fallback. With itl1=300 the operating point at ff_rchigh converges
+through gmin stepping with no fallback (`signoff sim
+signoff/nevis_rail_20ma.toml noise --corner ff_rchigh -j 1`), and the output
+noise there is 81.3 uVrms, 0.8 uVrms under the fallback's figure; the bench
+now sets itl1=300 (design note "Load sweep points taken from a transient
+fallback at ss corners").
