@@ -261,7 +261,8 @@ extracted core unless the row says otherwise.
    * - V1
      - Stage 2 is class A and slews the gate at its 8 uA sink into Cd. A
        0.1 to 2 mA step with 1 us edges took VOUT to 0.84 V at ff_hot on
-       the schematic, and to 0.981 V at tt on the extracted core.
+       the schematic, and to 0.951 V at tt on the extracted core with the
+       stage 1 mirror return (CI run of 2026-12-25).
      - A fast gate path was designed in four attempts on the schematic.
        None was merged, because each broke another row or the DC
        convergence of the sweeps. The fast gate path note gives the figures.

@@ -266,8 +266,8 @@ down and 15.54 mV up.
 Every figure below comes from the schematic of the variant, with the trim
 logic as the synthesised netlist of the kit's cells: the variant's core is
 not drawn yet. The figures are read from spec/values.csv of `signoff run
-signoff/nevis_rail_20ma.toml -j 5`, run on 2026-12-25 before the tree was
-committed, which ended SIGNOFF OPEN with every row met except the six of
+signoff/nevis_rail_20ma.toml`, run by .ci/run on a clean clone on
+2026-12-25, which ended SIGNOFF OPEN with every row met except the six of
 signoff/pending (the variant's model and the five slack and routing rows of
 the trim logic, which is synthesised but not yet placed and routed). The
 table gives the figure at tt and the worst over the five corners of
@@ -288,18 +288,18 @@ section 3.
 | PSRR at 10 kHz, 20 mA, VIN 1.62 V (stretch) | at most -30 dB | -54.2 dB | -51.4 dB | ff_rchigh |
 | Shutdown VIN current, trim logic included | at most 1 uA | | 0.117 uA | ff_hot only |
 | Quiescent current, worst of 0.1, 1 and 20 mA | at most 35 uA | 28.8 uA | | tt only, 0.1 mA |
-| Output noise, 100 Hz to 100 kHz, 1 mA, from .noise (stretch) | at most 150 uVrms | 68.0 uVrms | 82.1 uVrms | ff_rchigh |
+| Output noise, 100 Hz to 100 kHz, 1 mA, from .noise (stretch) | at most 150 uVrms | 68.0 uVrms | 81.3 uVrms | ff_rchigh |
 | Tap selects that differ from the model of the code, in Icarus | 0 | 0 | | no corners |
 | Unknown output bits after reset, in Icarus | 0 | 0 | | no corners |
 
-In the 30 trimmed samples the search chose codes 11 to 20 and measured a
-step of 1.018 to 1.028 mV. Before trim the same samples spread from -4.61 to
-+4.89 mV at 1 mA. The quiescent bench prints each block's VIN current at tt:
-the power control draws 0.94 uA, the bias mirror with the bench's IBIAS
-source 3.01 uA, stage 1 7.99 uA, stage 2 14.94 uA at 0.1 mA and 14.11 uA at
-20 mA, the divider 1.95 uA through the pass device, and the trim logic
-0.4 nA. The loop at 1, 2 and 5 mA, between the rows' two loads, is recorded
-in the design note on the pass-gate damping, from `signoff sim
+In the 30 trimmed samples of that run the search chose codes 11 to 20 and
+measured a step of 1.018 to 1.028 mV. Before trim the same samples spread
+from -4.61 to +4.89 mV at 1 mA. The quiescent bench prints each block's VIN
+current at tt: the power control draws 0.94 uA, the bias mirror with the
+bench's IBIAS source 3.01 uA, stage 1 7.99 uA, stage 2 14.94 uA at 0.1 mA
+and 14.11 uA at 20 mA, the divider 1.95 uA through the pass device, and the
+trim logic 0.4 nA. The loop at 1, 2 and 5 mA, between the rows' two loads,
+is recorded in the design note on the pass-gate damping, from `signoff sim
 signoff/nevis_rail_20ma.toml loop --at iload=100u,1m,2m,5m,20m` at the five
 corners, with 56.3 deg as its lowest phase margin there (ss_rclow, 1 mA).
 
@@ -333,7 +333,10 @@ make abnormal         # abnormal surroundings at tt, ss_cold and ff_hot
 ```
 
 `make test` signs off signoff/ea_core.toml, signoff/nevis_rail.toml and
-signoff/nevis_rail_20ma.toml in turn. `make yield`, `make sigma`,
+signoff/nevis_rail_20ma.toml in turn; .ci/run installs what it needs and
+calls it, and on a clean clone with an empty HOME on 2026-12-25 it took
+13 minutes on this machine's 8 cores and ended with ea_core SIGNOFF PASS and
+both regulators SIGNOFF OPEN, with only the rows of signoff/pending failing. `make yield`, `make sigma`,
 `make wire-resistance`, `make curves`, `make abnormal` and `make crossings`
 run outside CI, and their results are recorded in the datasheet and the
 design review record.
