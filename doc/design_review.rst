@@ -445,11 +445,11 @@ second difference of VOUT along the sweep exceeds 1 mV (design note "Load
 sweep points taken from a transient fallback at ss corners"). With that the
 sigma is 2.19 mV at ss_cold, 2.27 mV at ff_hot, 2.18 mV at ss_rclow and
 2.34 mV at ff_rchigh, beside 2.23 mV at tt. The run logs of the row's 30
-samples at tt in the sign-off run hold no fallback. The logs of the 200
-samples of the two seeds above were not kept, but their load regulation,
-0.26 to 0.47 mV (section 6.4), shows no point taken from a fallback, which
-put the load regulation at 4.5 mV or more in every sample where it was
-seen.
+samples at tt in the sign-off run hold no fallback. `make sigma` was run
+again with itl2=200 and the 1 mV stop on 2026-12-25: no sample stopped, none
+of the 200 run logs holds "Transient op started", their load regulation
+spans 0.23 to 0.47 mV, and `python3 -m model.statistics` printed the table
+above again to the digits shown (2.453, 2.605 and 2.528 mV).
 
 The model's Monte Carlo now takes the offset and the ratio of the 30-sample
 model run as pairs, as deviations from the tt run without mismatch, and
@@ -468,9 +468,10 @@ error_mv to at most 0.1 mV in each of 30 mismatch samples at tt. In each
 sample the bench builds the model from that sample's own block runs (the
 core and the divider inside the split top cell, so they draw the same
 deviations as the whole regulator) and compares it with the same sample's
-transistor load sweep. The transistors' own load regulation is 0.26 mV or
-more in every sample, so a model that returns any constant misses by at
-least half of it, 0.13 mV, in every sample, and one that ignores the sample's
+transistor load sweep. The transistors' own load regulation is 0.25 mV or
+more in every sample (0.2555 mV the least of the load bench's 30 samples at
+tt in the sign-off run), so a model that returns any constant misses by at
+least half of it, 0.125 mV, in every sample, and one that ignores the sample's
 offset misses by millivolts. `signoff sim signoff/nevis_rail.toml model
 --corner tt --samples 30 -j 3 --out build/work/repair/model` met the row
 with 0.009 to 0.025 mV over the 30 samples (largest in sample 11), against
@@ -530,7 +531,7 @@ VREF kick beside their rows' figures.
        at least 98.5 % of parts at 95 % confidence
      - load bench, 200 samples at tt and each corner without mismatch
    * - Load regulation under mismatch
-     - 0.26 to 0.47 mV over 200 samples at tt; 0.75 to 2.96 mV over
+     - 0.23 to 0.47 mV over 200 samples at tt; 0.75 to 2.96 mV over
        30 samples at ff_rchigh, against the 3 mV row held without mismatch
      - load bench samples
    * - Noise split

@@ -229,7 +229,8 @@ within it, so at least 98.5 % of parts lie within 8.42 mV at 95 % confidence
 
 **Load regulation under mismatch.** The row load_regulation holds the
 systematic span of VOUT from 0.1 to 2 mA at each corner. Under mismatch at
-tt the span is 0.26 to 0.47 mV over the 200 samples above, with a mean of
+tt the span is 0.23 to 0.47 mV over the 200 samples above (`make sigma`,
+run again on 2026-12-25 with the decks of this revision), with a mean of
 0.32 mV and a sigma of 0.04 mV. At ff_rchigh, where the systematic span is
 largest (1.24 mV), 30 samples (`signoff sim signoff/nevis_rail.toml load
 --corner ff_rchigh --samples 30 -j 3`) give 0.75 to 2.96 mV, with a mean of
