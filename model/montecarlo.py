@@ -21,7 +21,6 @@ import argparse
 import json
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
@@ -41,8 +40,6 @@ BANDS   = {"yield_1pct": 0.01, "yield_2pct": 0.02}
 # VOUT - 1.2 V of the model, lowest, at 1 mA and highest over the load sweep
 LOAD_FIGURES = ("model_vout_low_mv", "model_vout_1ma_mv", "model_vout_high_mv")
 
-FIGURE = re.compile(r"^(\w+) = (\S+)$")
-
 
 # ---------------------------------------------------------------------------
 # Bench results
@@ -50,29 +47,7 @@ FIGURE = re.compile(r"^(\w+) = (\S+)$")
 
 def read_figures(path, names):
     """The named figures of one model bench log, in which every line must be a figure."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: file is missing")
-
-    figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), start=1):
-        if not line.strip():
-            continue
-        match = FIGURE.match(line.strip())
-        if not match:
-            raise ModelError(f"{path}:{number}: '{line}' is not a figure")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise ModelError(f"{path}:{number}: '{match.group(2)}' is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number}: '{match.group(2)}' is not finite")
-        figures[match.group(1)] = value
-
-    missing = [name for name in names if name not in figures]
-    if missing:
-        raise ModelError(f"{path}: no figure {', '.join(missing)}")
-    return {name: figures[name] for name in names}
+    return statistics.read_figures(path, names, every_line=True)
 
 
 def corner_log(folder, corner):
@@ -136,15 +111,15 @@ def outputs(ratio, errors_mv, offset_mv, ratio_deviation):
     return 1e3 * (vout - NOMINAL)
 
 
-def within(errors_mv, band):
-    """Share of rows whose output lies within band (a fraction of 1.2 V) at every load."""
-    limit = 1e3 * band * NOMINAL
-    return float(np.mean(np.all(np.abs(errors_mv) <= limit, axis=1)))
-
-
 def count_within(errors_mv, band):
+    """Count of rows whose output lies within band (a fraction of 1.2 V) at every load."""
     limit = 1e3 * band * NOMINAL
     return int(np.sum(np.all(np.abs(errors_mv) <= limit, axis=1)))
+
+
+def within(errors_mv, band):
+    """Share of rows whose output lies within band at every load."""
+    return count_within(errors_mv, band) / len(errors_mv)
 
 
 def corner_yield(figures, deviations, draws, rng):

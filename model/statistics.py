@@ -29,26 +29,38 @@ FIGURE = re.compile(r"^\s*(\w+) = (\S+)\s*$")
 # Reading
 # ---------------------------------------------------------------------------
 
-def log_figures(path, names):
-    """The named figures of one bench log; each must appear and be a finite number."""
+def read_figures(path, names, every_line=False):
+    """The named figures of one bench log, as a dict in the order of names.
+
+    Each named figure must appear and be a finite number. With every_line, as
+    in a command bench's log of figures only, each line that is not blank must
+    be a figure and a finite number; otherwise other lines, such as ngspice's
+    notes, are passed over.
+    """
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: file is missing")
     found = {}
-    for line in path.read_text(errors="replace").splitlines():
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), start=1):
         match = FIGURE.match(line)
-        if match and match.group(1) in names:
-            try:
-                value = float(match.group(2))
-            except ValueError:
-                raise ModelError(f"{path}: {match.group(1)} = '{match.group(2)}' is not a number") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{path}: {match.group(1)} is not finite")
-            found[match.group(1)] = value
+        if not match:
+            if every_line and line.strip():
+                raise ModelError(f"{path}:{number}: '{line}' is not a figure")
+            continue
+        name, text = match.groups()
+        if not every_line and name not in names:
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise ModelError(f"{path}:{number}: {name} = '{text}' is not a number") from None
+        if not math.isfinite(value):
+            raise ModelError(f"{path}:{number}: {name} = '{text}' is not finite")
+        found[name] = value
     missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"{path}: no figure {', '.join(missing)}")
-    return [found[name] for name in names]
+    return {name: found[name] for name in names}
 
 
 def sample_folders(run, bench="load", corner="tt"):
@@ -63,7 +75,8 @@ def sample_folders(run, bench="load", corner="tt"):
 def load_samples(run):
     """VOUT - 1.2 V at 1 mA and the largest |VOUT - 1.2 V| over the sweep (mV), one row a sample."""
     names = ["vout_1ma_mv", "vout_error_mv"]
-    return np.array([log_figures(folder / "run.log", names) for folder in sample_folders(run)])
+    return np.array([list(read_figures(folder / "run.log", names).values())
+                     for folder in sample_folders(run)])
 
 
 # ---------------------------------------------------------------------------

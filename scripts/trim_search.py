@@ -21,7 +21,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model import ModelError, spice  # noqa: E402
-from model.statistics import log_figures  # noqa: E402
+from model.statistics import read_figures  # noqa: E402
 
 LOAD       = 1e-3     # A, as the trimmed row
 PROBE_CODE = 0        # the far end of the long side
@@ -194,7 +194,7 @@ def main():
     try:
         spice.prepare(folder)
         spice.run(folder, "trim", deck(header, netlist))
-        found = dict(zip(FIGURES, log_figures(folder / "trim.log", FIGURES)))
+        found = read_figures(folder / "trim.log", FIGURES)
     except ModelError as error:
         print(f"trim: {error}", file=sys.stderr)
         return 1

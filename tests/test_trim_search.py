@@ -69,11 +69,11 @@ def test_missing_figure_fails(tmp_path):
     log = tmp_path / "trim.log"
     log.write_text("error_mv = 0.3\ncode = 14\n")
     with pytest.raises(trim_search.ModelError, match="no figure"):
-        trim_search.log_figures(log, trim_search.FIGURES)
+        trim_search.read_figures(log, trim_search.FIGURES)
 
 
 def test_garbled_figure_fails(tmp_path):
     log = tmp_path / "trim.log"
     log.write_text("".join(f"{name} = 1.0\n" for name in trim_search.FIGURES).replace("code = 1.0", "code = 1.0.2"))
     with pytest.raises(trim_search.ModelError, match="not a number"):
-        trim_search.log_figures(log, trim_search.FIGURES)
+        trim_search.read_figures(log, trim_search.FIGURES)
