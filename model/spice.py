@@ -2,14 +2,13 @@
 # spice.py    ngspice runs and their wrdata tables
 # ---------------------------------------------------------------------------
 
-import math
 import re
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
-from model import ModelError
+from model import ModelError, finite_number
 
 # the settings of the project's deck benches
 SPICEINIT = """\
@@ -82,15 +81,6 @@ def read_columns(path, header):
         fields = line.split()
         if len(fields) != len(header):
             raise ModelError(f"{path}:{number}: {len(fields)} columns, expected {len(header)}")
-        row = []
-        for field in fields:
-            try:
-                value = float(field)
-            except ValueError:
-                raise ModelError(f"{path}:{number}: '{field}' is not a number") from None
-            if not math.isfinite(value):
-                raise ModelError(f"{path}:{number}: '{field}' is not finite")
-            row.append(value)
-        rows.append(row)
+        rows.append([finite_number(field, f"{path}:{number}") for field in fields])
 
     return np.array(rows).T

@@ -16,7 +16,7 @@ from pathlib import Path
 import numpy as np
 from scipy import stats
 
-from model import ModelError
+from model import ModelError, finite_number
 
 CONFIDENCE = 0.95
 NOMINAL_MV = 1200.0
@@ -50,13 +50,7 @@ def read_figures(path, names, every_line=False):
         name, text = match.groups()
         if not every_line and name not in names:
             continue
-        try:
-            value = float(text)
-        except ValueError:
-            raise ModelError(f"{path}:{number}: {name} = '{text}' is not a number") from None
-        if not math.isfinite(value):
-            raise ModelError(f"{path}:{number}: {name} = '{text}' is not finite")
-        found[name] = value
+        found[name] = finite_number(text, f"{path}:{number}: {name}")
     missing = [name for name in names if name not in found]
     if missing:
         raise ModelError(f"{path}: no figure {', '.join(missing)}")
