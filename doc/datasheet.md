@@ -269,10 +269,12 @@ down and VOUT decays through its load.
 
 The curves below are drawn by scripts/plot_curves.py (`make curves`) from
 `signoff sim signoff/nevis_rail.toml` runs of the benches on 2026-12-25, each
-with the extracted core. Every picture names its command in its footnote.
+with the extracted core with the stage 1 mirror return of section 1. Every
+picture names its command in its footnote.
 
 The return ratio at the pass gate (Tian's method) at 0.1 and 2 mA is shown
-below for tt and for ff_rchigh, which has the lowest phase margin.
+below for tt and for ff_rchigh, which with tt has the lowest phase margin
+(55.3 deg at 2 mA).
 
 ![Loop gain and phase](img/loop_gain.png)
 
