@@ -540,9 +540,11 @@ VREF kick beside their rows' figures.
      - model bench at tt
 
 Left open: dropout was run at tt, ss_cold and ff_hot only; the EN levels,
-the VREF kick and the dropout were not run under mismatch; and the
-datasheet's curves (`make curves`) were not drawn again after the mirror
-return. The main table of datasheet section 4 and its per-corner table now
+the VREF kick and the dropout were not run under mismatch. The
+datasheet's curves (`make curves`) were drawn again on 2026-12-25 on the
+core with the mirror return, the histogram against the `make yield` summary
+of the same day, whose table and bounds repeat those of datasheet section 9.
+The main table of datasheet section 4 and its per-corner table now
 come from the sign-off run of .ci/run with the mirror return and from
 per-corner runs of the same day. Load regulation under
 mismatch at ff_rchigh reached 2.96 mV in one of 30 samples, against the

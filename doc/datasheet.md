@@ -564,10 +564,12 @@ tt, against 2.234 mV from the same 30 samples of the transistors and 2.234 mV
 from the model sample by sample. Its largest error over the load sweep in any
 of the 30 samples is 0.025 mV.
 
-The histogram below is from `make curves` of 2026-12-25, made before the
-mirror return was drawn and before the joint draws. It shows VOUT - 1.2 V at
-1 mA over the 30 mismatch samples of the load bench at tt of that core, with
-the normal distribution that the model then drew.
+The histogram below is from `make curves` of 2026-12-25, on the extracted
+core with the mirror return. It shows VOUT - 1.2 V at 1 mA over the 30
+fixed-seed mismatch samples of the load bench at tt, the draw of the
+output_sigma row (mean -0.30 mV, sigma 2.23 mV), with the density of the
+model's 100,000 joint draws at tt from the `make yield` steps of the table
+above, counted in 0.25 mV bins (mean -0.29 mV, sigma 2.24 mV).
 
 ![Output error under mismatch](img/output_error_histogram.png)
 
