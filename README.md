@@ -335,7 +335,7 @@ make abnormal         # abnormal surroundings at tt, ss_cold and ff_hot
 `make test` signs off signoff/ea_core.toml, signoff/nevis_rail.toml and
 signoff/nevis_rail_20ma.toml in turn; .ci/run installs what it needs and
 calls it, and on a clean clone with an empty HOME on 2026-12-25 it took
-13 minutes on this machine's 8 cores and ended with ea_core SIGNOFF PASS and
+14 minutes on this machine's 8 cores and ended with ea_core SIGNOFF PASS and
 both regulators SIGNOFF OPEN, with only the rows of signoff/pending failing. `make yield`, `make sigma`,
 `make wire-resistance`, `make curves`, `make abnormal` and `make crossings`
 run outside CI, and their results are recorded in the datasheet and the
