@@ -584,8 +584,8 @@ signoff/nevis_rail_20ma.toml BENCH --corner C --samples 0`.
      - row phase_margin at 0.1 and 20 mA and row loop_no_conditional at
        every corner (lowest 54.3 deg, ss_rclow, 0.1 mA); the loop at 0.1,
        1, 2, 5 and 20 mA at the five corners, recorded in the note; row
-       wakeup at every corner, 5.41 to 7.19 us, ss_cold under its 8 us
-       target.
+       wakeup at every corner, 5.41 to 7.19 us at 1 mA into 1.2 kOhm,
+       ss_cold under its 8 us target.
    * - T2
      - The quiescent budget closed at 34.9 uA against 35 uA, because the
        shared blocks draw 14.9 uA and not 13.5 uA.

@@ -98,7 +98,7 @@ project's own are not in the specification but are held the same way.
 | Load regulation, 0.1 to 2 mA | at most 3 mV | 1.24 mV | ff_rchigh | extracted core |
 | Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.23 mV at tt; ss_cold 2.19, ff_hot 2.27, ss_rclow 2.18 and ff_rchigh 2.34 mV, the highest of the five | tt | extracted core |
 | Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.3 deg | ff_rchigh, 2 mA | extracted core |
-| Wake-up to within 1 % of final, 1 mA | at most 10 us | 8.75 us | ss_cold | extracted core |
+| Wake-up to within 1 % of final, 1 mA into 1.2 kOhm | at most 10 us | 8.75 us | ss_cold | extracted core |
 | PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -64.1 dB | ff_rchigh | extracted core |
 | PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.4 dB | ff_rchigh | extracted core |
 | Shutdown VIN current | at most 1 uA | 0.0116 uA | ff_hot | extracted core |
@@ -126,7 +126,7 @@ held active waits for it.
 
 Figures recorded beside the rows, from the same runs:
 
-- Wake-up to within 1 % at 1 mA, against a target of 5 us: tt 7.56 us,
+- Wake-up to within 1 % at 1 mA into 1.2 kOhm, against a target of 5 us: tt 7.56 us,
   ss_cold 8.75 us, ff_hot 6.52 us, ss_rclow 7.13 us, ff_rchigh 7.86 us. The
   target is reached at no corner; the 10 us row holds at every one.
 - Settling of VOUT to within 1 % of its next level, timed from the start of
@@ -283,7 +283,7 @@ section 3.
 | Trim span up from code 16 | at least 15 mV | 15.76 mV | 15.54 mV | ff_rchigh |
 | Phase margin, Tian's method at the pass gate, 0.1 and 20 mA | at least 50 deg | 57.0 deg | 54.3 deg | ss_rclow, 0.1 mA |
 | Lowest 180 + phase below crossover, 0.1 and 20 mA (project's own) | at least 0 deg | 14.6 deg | 12.9 deg | ss_rclow, 0.1 mA |
-| Wake-up to within 1 % of final, 1 mA | at most 10 us | 6.22 us | 7.19 us | ss_cold |
+| Wake-up to within 1 % of final, 1 mA into 1.2 kOhm | at most 10 us | 6.22 us | 7.19 us | ss_cold |
 | PSRR at 1 kHz, 20 mA, VIN 1.62 V | at most -45 dB | -71.1 dB | -63.6 dB | ff_rchigh |
 | PSRR at 10 kHz, 20 mA, VIN 1.62 V (stretch) | at most -30 dB | -54.2 dB | -51.4 dB | ff_rchigh |
 | Shutdown VIN current, trim logic included | at most 1 uA | | 0.117 uA | ff_hot only |

@@ -134,7 +134,7 @@ corners. Rows marked with a limit are held by the sign-off.
 | Output sigma before trim | 1 mA, 30 mismatch samples, fixed seeds | 2.18 | 2.23 | 2.34 | 4 at tt | mV |
 | Phase margin | 0.1 and 2 mA, Tian's method at the pass gate | 55.3 | 55.3 | 68.2 | at least 50 | deg |
 | Lowest 180 + phase below crossover | 0.1 and 2 mA | 12.8 | 15.9 | 22.2 | at least 0 | deg |
-| Wake-up from EN to within 1 % | 1 mA | 6.52 | 7.56 | 8.75 | 10 | us |
+| Wake-up from EN to within 1 % | 1 mA into 1.2 kOhm | 6.52 | 7.56 | 8.75 | 10 | us |
 | PSRR at 1 kHz | 2 mA, VIN 1.62 V | -73.8 | -70.7 | -64.1 | -45 | dB |
 | PSRR at 10 kHz | 2 mA, VIN 1.62 V | -56.2 | -53.4 | -50.4 | -30 (stretch) | dB |
 | Quiescent current | worst of 0.1, 1 and 2 mA, load excluded | 22.9 | 24.4 | 25.8 | 35 at tt | uA |
@@ -292,7 +292,7 @@ VOUT against load current and against VIN is shown at the five corners.
 
 ![Line regulation](img/line_regulation.png)
 
-The wake-up from a rising EN at 1 mA is shown at the five corners.
+The wake-up from a rising EN at 1 mA into 1.2 kOhm is shown at the five corners.
 
 ![Wake-up](img/wakeup.png)
 
@@ -321,8 +321,8 @@ source left on the IBIAS pin drains through the clamp. About 50 ns later a
 transistor-level delay in the EN buffer releases the other clamps together.
 VOUT then rises at the rate that stage 2 can pull the pass gate down, and
 settles to within 1 % of its final value 6.52 to 8.75 us after EN at 1 mA
-(row wakeup, 10 us), and 6.53 to 9.00 us at 0.1 mA, the slowest at ss_cold
-(`signoff sim signoff/nevis_rail.toml wakeup --corner
+into 1.2 kOhm (row wakeup, 10 us), and 6.53 to 9.00 us at 0.1 mA into
+12 kOhm, the slowest at ss_cold (`signoff sim signoff/nevis_rail.toml wakeup --corner
 tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0 -j 3`, and the same with
 `--at iload=100u,2m`, on the core with the mirror return). The target of
 5 us is not reached at any corner, and stands in the pending list. VOUT does
@@ -381,11 +381,11 @@ bench, `signoff sim signoff/nevis_rail.toml wakeup --corner
 tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --samples 0 -j 3`, extracted core after
 the mirror return was drawn). At 0.1 and 2 mA (`--at iload=100u,2m`) the
 kick is the same within 0.1 mV, and wake-up takes up to 9.00 us at
-0.1 mA (ss_cold). A reference shared with other
+0.1 mA into 12 kOhm (ss_cold). A reference shared with other
 circuits sees this kick, and a source of lower impedance or more pin
 capacitance reduces it.
 
-| Corner | VREF rise at 1 mA | VREF dip at 1 mA | Wake-up to 1 % |
+| Corner | VREF rise at 1 mA | VREF dip at 1 mA | Wake-up to 1 %, 1 mA into 1.2 kOhm |
 |---|---|---|---|
 | tt | 39.0 mV | 9.8 mV | 7.56 us |
 | ss_cold | 37.1 mV | 9.2 mV | 8.75 us |
@@ -622,7 +622,7 @@ The open items stand in signoff/pending as listed below.
 |---|---|
 | load_step_min_1us, load_step_peak_1us | stage 2 is class A, so a load edge of 1 us takes VOUT to 0.824 V and 1.494 V (section 7); four attempts at a fast gate path are recorded in doc/notes/fast-gate-path.md, and none was merged |
 | fast_path_active_margin | the loop row with the fast gate path held active waits for a merged path |
-| wakeup_target_5us | wake-up takes 6.52 to 8.75 us at 1 mA against the 5 us target, set by the same class-A slew of the gate; the 10 us row is met |
+| wakeup_target_5us | wake-up takes 6.52 to 8.75 us at 1 mA into 1.2 kOhm against the 5 us target, set by the same class-A slew of the gate; the 10 us row is met |
 
 The state of sign-off on 2026-12-25 is given below. `signoff run
 signoff/ea_core.toml` and `signoff run signoff/nevis_rail.toml` are from
