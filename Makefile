@@ -11,7 +11,7 @@ PYTHON  ?= python3
 KPYTHON ?= $(or $(PYTHON_EXE),python3)
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: typ typ-20ma test pytest layout picture curves signoff crossings abnormal yield trim clean
+.PHONY: typ typ-20ma test pytest layout picture curves signoff crossings loop-crossings abnormal yield trim clean
 
 # typical corner, DC sweeps, loop gain, supply rejection, wake-up
 typ:
@@ -85,6 +85,17 @@ crossings:
 	  $(SIM) $$bench --corner ff_rchigh --at temp=-20 --at vdd=1.62 || status=1; \
 	done; \
 	exit $$status
+
+# loop at every crossing of tt, ss and ff with low, typical and high
+# passives, both ends of supply and temperature, 0.1 and 2 mA, outside CI
+LOOP_DIR     := build/loop-crossings
+LOOP_CORNERS := tt_rclow,tt,tt_rchigh,ss_rclow,ss_rctyp,ss_cold,ff_hot,ff_rctyp,ff_rchigh
+loop-crossings: layout
+	rm -rf $(LOOP_DIR)
+	mkdir -p $(LOOP_DIR)
+	cat $(CONFIG) bench/crossing_corners.toml > $(LOOP_DIR)/nevis_rail_crossings.toml
+	signoff sim $(LOOP_DIR)/nevis_rail_crossings.toml loop --corner $(LOOP_CORNERS) \
+	  --at temp=-20,85 --at vdd=1.62,1.98 --at iload=100u,2m --samples 0 -j 4 --out $(LOOP_DIR)/run
 
 # abnormal surroundings, outside CI: IBIAS open, VREF at 0 V, EN at half of
 # VIN, VOUT shorted for 20 us, VIN at 1.45 V from below and from above

@@ -12,7 +12,9 @@ nevis-rail reference ramp after the supply
 .param iload=100u
 .csparam ramp_time={tramp}
 
-.option method=gear
+* With VREF at 0 V the operating point at ff needs more than the default
+* 100 Newton iterations, and would otherwise come from a transient op.
+.option method=gear itl1=500
 
 * supply and sense
 vvin    vin_src 0    {vdd}

@@ -4,8 +4,11 @@
 .subckt stage2 VIN VSS N1 GATE NBIAS END
 
 * common source with degeneration
-* I9 is fixed at I12/4 by the loop, so n1 sits at VGS9 + I9 Rs
-xm9  d9 N1 s9 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low VT takes up the drop across Rs
+* I9 is fixed at I12/4 by the loop, so n1 sits at VGS9 + I9 Rs.
+* M9's gate is most of n1's capacitance, which forms a pole with Rc inside
+* the local loop near the 2 mA crossover; L of 2 um keeps it clear, where
+* 4 um left 49.6 degrees at ff, high R and C, 1.98 V, -20 C.
+xm9  d9 N1 s9 VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ low VT takes up the drop across Rs
 xrs  s9 sw VSS sky130_fd_pr__res_high_po w=0.69 l=168                                $ 80 kOhm
 xsw  sw END VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 

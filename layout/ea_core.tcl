@@ -623,6 +623,7 @@ proc draw_stage2 {x0 y0} {
     set gate9   [expr {$y0 + 9.2}]
     set source9 [expr {$gate9 - 2.8}]
     set x9      [expr {$x0 + 25.2}]
+    set length9 2.0
     set xc      [expr {$x9 + 9.0}]
     set switch  [expr {$x0 + 21.5}]
     set pullup  [expr {$xc + 5.0}]
@@ -695,12 +696,13 @@ proc draw_stage2 {x0 y0} {
     box_paint m1 [expr {$ring - 0.115}] [expr {$ground - 0.115}] [expr {$switch}] [expr {$ground + 0.115}]
 
     # M9, sources joined under the device
-    mos $lvt xm9 $x9 $gate9 w 5 l 4 nf 2 topc 1 botc 0
-    box_paint m1 [expr {$x0 + 20.15}] [expr {$source9 - 0.115}] [expr {$x9 + 4.405}] [expr {$source9 + 0.115}]
-    foreach dx {-4.29 4.29} {
+    set pitch9 [expr {$length9 + 0.29}]
+    mos $lvt xm9 $x9 $gate9 w 5 l $length9 nf 2 topc 1 botc 0
+    box_paint m1 [expr {$x0 + 20.15}] [expr {$source9 - 0.115}] [expr {$x9 + $pitch9 + 0.115}] [expr {$source9 + 0.115}]
+    foreach dx [list -$pitch9 $pitch9] {
         box_paint m1 [expr {$x9 + $dx - 0.115}] [expr {$source9 - 0.115}] [expr {$x9 + $dx + 0.115}] [expr {$gate9 - 2.4}]
     }
-    box_paint m1 [expr {$x9 - 4.125}] [expr {$gate9 + 2.66}] [expr {$x9 + 4.125}] [expr {$gate9 + 2.89}]
+    box_paint m1 [expr {$x9 - $pitch9 + 0.165}] [expr {$gate9 + 2.66}] [expr {$x9 + $pitch9 - 0.165}] [expr {$gate9 + 2.89}]
 
     # mirror, D B B A B B D with A = M10 and B = M11, two fingers a unit
     mos $pmos xm11_dummy_left  [expr {$xc - 2.97}] $row w 2 l 0.25 nf 1 topc 1 botc 0
@@ -758,7 +760,7 @@ proc draw_stage2 {x0 y0} {
     # terminals
     dict set terminals VIN   [list [terminal [expr {$x9 + 5.8}] $well] [terminal [expr {$pullup - 0.22}] $well]]
     dict set terminals VSS   [list [terminal [expr {$strip(0) + 1.2}] $ground] [terminal [expr {$strip(10) - 0.2}] $ground]]
-    dict set terminals N1    [list [terminal [expr {$x9 - 2.145}] [expr {$gate9 + 2.775}]]]
+    dict set terminals N1    [list [terminal [expr {$x9 - $pitch9 / 2.0}] [expr {$gate9 + 2.775}]]]
     dict set terminals GATE  [list [terminal $column [expr {$row + 1.6}] 0] [terminal [expr {$strip(10) + 0.6}] $sink 0]]
     dict set terminals NBIAS [list [terminal [expr {$strip(0) - 0.3}] [expr {$sink - 2.275}]]]
     dict set terminals PBIAS [list [terminal $strip(12) $sink 0]]
