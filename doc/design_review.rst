@@ -35,9 +35,9 @@ The table lists every finding in the order in which it was raised.
    * - S2
      - n1 rises above the window that keeps stage 1 in gain at ss_cold.
      - serious
-     - M9, an nfet_01v8_lvt of 10/4 um, with 80 kOhm of res_high_po
-       degeneration. At ss_cold and 1.62 V, n1 sits at 0.750 V at 0.1 mA
-       and 0.717 V at 2 mA (load bench at ss_cold, schematic).
+     - M9, an nfet_01v8_lvt of 10/2 um, with 80 kOhm of res_high_po
+       degeneration. At ss_cold and 1.62 V, n1 sits at 0.738 V at 0.1 mA
+       and 0.708 V at 2 mA (load bench at ss_cold, extracted core).
      - the load bench prints n1 at 0.1 and 2 mA; rows vout_every_corner and
        load_regulation.
    * - S3
@@ -179,10 +179,9 @@ conditionally stable at 0.1 mA at ss_rclow, 85 C and 1.98 V. The design notes
 on the passive crossing and on the light-load loop at the passive crossing
 record them.
 
-The last run of `make crossings` was made on the extracted core, with the
-crossings target changed so that a missed row no longer stops the runs after
-it. It met every row but the two load-step rows with 1 us edges, which stand
-on the pending list. The table gives its thinnest figures.
+The last run of `make crossings` was made on the extracted core with M9 at
+L of 2 um. It met every row but the two load-step rows with 1 us edges,
+which stand on the pending list. The table gives its thinnest figures.
 
 .. list-table::
    :header-rows: 1
@@ -194,53 +193,54 @@ on the pending list. The table gives its thinnest figures.
      - Where
    * - phase_margin
      - at least 50 deg
-     - 54.2 deg
-     - ff_rchigh, -20 C, 1.62 V, 2 mA
+     - 58.2 deg
+     - ss_rclow, 85 C, 1.98 V, 0.1 mA
    * - loop_no_conditional
      - at least 0 deg
-     - 3.5 deg
+     - 2.8 deg
      - ss_rclow, 85 C, 1.98 V, 0.1 mA
    * - wakeup
      - at most 10 us
-     - 8.33 us
+     - 8.67 us
      - ff_rchigh, -20 C, 1.62 V
    * - load_step_min
      - at least 1.14 V
-     - 1.1441 V
+     - 1.1450 V
      - ss_cold, 85 C, 1.98 V
    * - load_step_peak
      - at most 1.26 V
-     - 1.245 V
+     - 1.2424 V
      - ss_cold, 85 C, 1.98 V
    * - load_step_min_1us
      - at least 1.14 V
-     - 0.832 V, missed
+     - 0.720 V, missed
      - ss_rclow, 85 C, 1.98 V
    * - load_step_peak_1us
      - at most 1.26 V
-     - 1.454 V, missed
+     - 1.438 V, missed
      - ss_cold, 85 C, 1.98 V
    * - en_pulse_peak
      - at most 1.26 V
-     - 1.205 V
-     - ss_rclow, 85 C, 1.98 V, 20 ns
+     - 1.2005 V
+     - ss_cold, 85 C, 1.98 V, every pulse
    * - uvlo_release_mismatch
      - at most 1.62 V
      - 1.527 V
      - ss_cold, 85 C, 1.98 V, 30 samples
 
-The lowest phase below crossover rose from 2.0 deg on the schematic to
-3.5 deg on the extracted core, at the same corner. It stays above 0 at every
-crossing, but short of the 20 deg that was aimed for. Raising it needs the
-R2 Cd pole moved further up (see S6), which was left for the next revision of
-stage 2 together with the fast gate path.
+The lowest phase below crossover stays above 0 at every crossing, but short
+of the 20 deg that was aimed for. Raising it needs the R2 Cd pole moved
+further up (see S6), which was left for the next revision of stage 2
+together with the fast gate path.
 
-The loop bench was also run at every corner, each at both ends of the
-temperature and supply ranges (`signoff sim signoff/nevis_rail.toml loop
---corner tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --at temp=-20,85 --at
-vdd=1.62,1.98`, 40 runs on the schematic). There the thinnest phase margin is
-52.2 deg at ff_rchigh, -20 C, 1.98 V and 2 mA, and the lowest phase below
-crossover is 2.0 deg at ss_rclow, 85 C, 1.98 V and 0.1 mA.
+`make loop-crossings` runs the loop bench on the extracted core at every
+crossing of tt, ss and ff with low, typical and high passives, each at both
+ends of the temperature and supply ranges, at 0.1 and 2 mA (72 runs). Its
+last run gave a thinnest phase margin of 58.2 deg at ss with low R and C,
+85 C, 1.98 V and 0.1 mA, and of 59.5 deg at 2 mA, at ff with high R and C,
+-20 C and 1.98 V. The lowest phase below crossover is 2.8 deg, at ss with
+low R and C, 85 C, 1.98 V and 0.1 mA. Rows phase_margin_ff_cold and
+loop_no_conditional_ss_hot hold these two cases in the sign-off.
 
 5 Revision 2 findings
 =====================
@@ -261,8 +261,8 @@ extracted core unless the row says otherwise.
    * - V1
      - Stage 2 is class A and slews the gate at its 8 uA sink into Cd. A
        0.1 to 2 mA step with 1 us edges took VOUT to 0.84 V at ff_hot on
-       the schematic, and to 0.951 V at tt on the extracted core with the
-       stage 1 mirror return (CI run of 2026-12-25).
+       the schematic, and to 0.966 V at tt on the extracted core with M9
+       at L of 2 um (sign-off run of 2026-12-26).
      - A fast gate path was designed in four attempts on the schematic.
        None was merged, because each broke another row or the DC
        convergence of the sweeps. The fast gate path note gives the figures.
@@ -303,7 +303,7 @@ vref_ramp_peak holds VOUT under 1.26 V at every corner.
 =====================================
 
 The drawn core, the model and the datasheet were reviewed again after the
-core's first sign-off. The table lists the four findings on nevis_rail with
+core's first sign-off. The table lists the five findings on nevis_rail with
 the runs that now cover them. Every figure comes from the extracted core
 unless the row says otherwise.
 
@@ -347,6 +347,11 @@ unless the row says otherwise.
        bias source as part of the macro's noise.
      - Datasheet sections added from named runs (section 6.4).
      - the datasheet, read against its runs.
+   * - W5
+     - Phase margin 49.6 deg at ff, high R and C, 1.98 V, -20 C, 2 mA.
+     - M9 at L of 2 um halves n1's gate capacitance behind Rc: 59.5 deg.
+     - rows phase_margin_ff_cold and loop_no_conditional_ss_hot; `make
+       loop-crossings`.
 
 6.1 Wire resistance of the core
 -------------------------------
@@ -355,7 +360,7 @@ unless the row says otherwise.
 for ea_core and runs the load bench on it at tt (1.8 V) and ff_hot (1.98 V),
 side by side with `--samples 0 -j 1`, and then at the same points on the
 capacitance-only extraction. The table gives VOUT - 1.2 V at 1 mA from its
-run after the strap was drawn.
+run of 2026-12-26, with the strap drawn and M9 at L of 2 um.
 
 .. list-table::
    :header-rows: 1
@@ -366,19 +371,18 @@ run after the strap was drawn.
      - With wire resistance
      - Difference
    * - tt, 1.8 V
-     - +0.165 mV
-     - +0.172 mV
+     - -0.009 mV
+     - -0.002 mV
      - +0.007 mV
    * - ff_hot, 1.98 V
-     - -0.082 mV
-     - -0.070 mV
-     - +0.012 mV
+     - -0.437 mV
+     - -0.427 mV
+     - +0.010 mV
 
 Before the strap the design review's run of the same comparison gave +0.33
-and -2.24 mV at tt. The
-largest output error over the load sweep moved by 0.008 mV at tt and
-0.015 mV at ff_hot, and the load regulation by 0.001 and 0.004 mV. Each
-extraction with wire resistance ran in about a minute.
+and -2.24 mV at tt. The largest output error over the load sweep moved by
+0.008 mV at tt and 0.009 mV at ff_hot, and the load regulation by 0.001 and
+0.003 mV.
 
 6.2 Output sigma and yield
 --------------------------
@@ -404,35 +408,35 @@ chi-square interval, and `make sigma` repeats both runs.
      - 95 % interval
      - Skewness
    * - 30, row output_sigma
-     - -0.31 mV
-     - 2.23 mV
-     - 1.78 to 3.00 mV
-     - -0.37
+     - -0.48 mV
+     - 1.92 mV
+     - 1.53 to 2.58 mV
+     - +0.90
    * - 100, seed 7
-     - -0.05 mV
-     - 2.45 mV
-     - 2.15 to 2.85 mV
-     - -0.29
+     - +0.12 mV
+     - 2.66 mV
+     - 2.34 to 3.10 mV
+     - -0.07
    * - 100, seed 11
      - +0.25 mV
-     - 2.61 mV
-     - 2.29 to 3.03 mV
-     - +0.23
+     - 2.57 mV
+     - 2.26 to 2.98 mV
+     - +0.33
    * - 200, both seeds
-     - +0.10 mV
-     - 2.53 mV
-     - 2.30 to 2.80 mV
-     - 0.00
+     - +0.19 mV
+     - 2.61 mV
+     - 2.38 to 2.90 mV
+     - +0.11
 
 A change of the drawn core changes each device's draw, because the
 extraction numbers the devices anew, so these seeds need not repeat the
-samples of the review. With the redrawn core the two seeds skew in opposite
-directions, and the interval of every run holds the pooled sigma of
-2.53 mV. The 30 samples of the row give 2.23 mV (`signoff sim
-signoff/nevis_rail.toml load --corner tt -j 3`), just under the interval of
-seed 11. All 200 samples of the two seeds stay within 8.02 mV of 1.2 V at
-every load, so the yield within 1 % at tt is at least 98.5 % at
-95 % confidence (one-sided Clopper-Pearson bound of 200 good in 200).
+samples of the review. The table is from `make sigma` on 2026-12-26, with
+M9 at L of 2 um. The intervals of both seeds hold the pooled sigma of
+2.61 mV. The 30 samples of the row give 1.92 mV (sign-off run of the same
+day), whose interval ends at 2.58 mV, just under the pooled figure. All 200
+samples of the two seeds stay within 6.94 mV of 1.2 V at every load, so the
+yield within 1 % at tt is at least 98.5 % at 95 % confidence (one-sided
+Clopper-Pearson bound of 200 good in 200).
 
 The output sigma at the four other corners, 30 samples each (`signoff sim
 signoff/nevis_rail.toml load --corner C --samples 30 -j 4`), first came out
@@ -442,14 +446,12 @@ settles, and one ss_cold sample stopped the run. The load and line benches
 and the model's decks now allow each gmin step 200 iterations (itl2=200),
 which removed every fallback, and the load and line benches stop when the
 second difference of VOUT along the sweep exceeds 1 mV (design note "Load
-sweep points taken from a transient fallback at ss corners"). With that the
-sigma is 2.19 mV at ss_cold, 2.27 mV at ff_hot, 2.18 mV at ss_rclow and
-2.34 mV at ff_rchigh, beside 2.23 mV at tt. The run logs of the row's 30
-samples at tt in the sign-off run hold no fallback. `make sigma` was run
-again with itl2=200 and the 1 mV stop on 2026-12-25: no sample stopped, none
-of the 200 run logs holds "Transient op started", their load regulation
-spans 0.23 to 0.47 mV, and `python3 -m model.statistics` printed the table
-above again to the digits shown (2.453, 2.605 and 2.528 mV).
+sweep points taken from a transient fallback at ss corners"). With M9 at L
+of 2 um the sigma is 1.87 mV at ss_cold, 1.93 mV at ff_hot, 1.88 mV at
+ss_rclow and 1.91 mV at ff_rchigh, beside 1.92 mV at tt. None of the run
+logs of those 120 samples, of the row's 30 samples at tt in the sign-off run
+and of the 200 samples of `make sigma` holds "Transient op started", no
+sample stopped, and the load regulation of the 200 spans 0.22 to 0.48 mV.
 
 The model's Monte Carlo now takes the offset and the ratio of the 30-sample
 model run as pairs, as deviations from the tt run without mismatch, and
@@ -468,14 +470,13 @@ error_mv to at most 0.1 mV in each of 30 mismatch samples at tt. In each
 sample the bench builds the model from that sample's own block runs (the
 core and the divider inside the split top cell, so they draw the same
 deviations as the whole regulator) and compares it with the same sample's
-transistor load sweep. The transistors' own load regulation is 0.25 mV or
-more in every sample (0.2555 mV the least of the load bench's 30 samples at
-tt in the sign-off run), so a model that returns any constant misses by at
-least half of it, 0.125 mV, in every sample, and one that ignores the sample's
-offset misses by millivolts. `signoff sim signoff/nevis_rail.toml model
---corner tt --samples 30 -j 3 --out build/work/repair/model` met the row
-with 0.009 to 0.025 mV over the 30 samples (largest in sample 11), against
-0.014 mV without mismatch.
+transistor load sweep. The transistors' own load regulation is 0.24 mV or
+more in every sample (0.241 mV the least of the load bench's 30 samples at
+tt in the sign-off run of 2026-12-26), so a model that returns any constant
+misses by at least half of it, 0.12 mV, in every sample, and one that
+ignores the sample's offset misses by millivolts. The same sign-off run met
+the row with 0.009 to 0.023 mV over the 30 samples (largest in sample 2),
+against 0.012 mV without mismatch.
 
 The model's tests now use a divider ratio of 299/600 and other values off
 0.5, a reference of 0.6012 V, five corners with distinct systematic figures
@@ -494,7 +495,7 @@ through 1/beta.
 ----------------------------
 
 The datasheet now gives each item below from a named run on the extracted
-core after the mirror return was drawn. The new decks bench/dropout.sp and
+core, last repeated on 2026-12-26 with M9 at L of 2 um. The new decks bench/dropout.sp and
 bench/en_input.sp are listed in signoff/nevis_rail.toml without rows, and
 the psrr and wakeup decks print the weakest point of the wide sweep and the
 VREF kick beside their rows' figures.
@@ -508,11 +509,11 @@ VREF kick beside their rows' figures.
      - Run
    * - Dropout
      - 1 % low at VIN 1.431 to 1.433 V as delivered, where the undervoltage
-       detector trips; at 2 mA 1.288 to 1.338 V for the loop alone (0.10 to
+       detector trips; at 2 mA 1.288 to 1.337 V for the loop alone (0.10 to
        0.15 V of dropout)
      - dropout bench, tt, ss_cold and ff_hot, 0.1, 1 and 2 mA
    * - Supply rejection to 100 MHz
-     - weakest -6.7 dB at 12.6 MHz (ss_cold, 2 mA); weaker than -20 dB from
+     - weakest -8.5 dB at 10.0 MHz (ss_cold, 2 mA); weaker than -20 dB from
        0.2 to 40 MHz at 2 mA
      - psrr bench, five corners, 0.1 and 2 mA, VIN 1.62 V
    * - VREF kick at wake-up, 50 kOhm source
@@ -527,28 +528,27 @@ VREF kick beside their rows' figures.
        specified 1.98 V exceeds by 30 mV
      - none, taken from the kit's documentation
    * - Total accuracy
-     - 8.42 mV (0.70 %) over corners, VIN, load and 200 mismatch samples;
+     - 7.97 mV (0.66 %) over corners, VIN, load and 200 mismatch samples;
        at least 98.5 % of parts at 95 % confidence
      - load bench, 200 samples at tt and each corner without mismatch
    * - Load regulation under mismatch
-     - 0.23 to 0.47 mV over 200 samples at tt; 0.75 to 2.96 mV over
+     - 0.22 to 0.48 mV over 200 samples at tt; 0.61 to 2.24 mV over
        30 samples at ff_rchigh, against the 3 mV row held without mismatch
      - load bench samples
    * - Noise split
-     - the bench's IBIAS source, outside the macro, adds 14.4 of
-       67.4 uVrms at tt; the macro's own share is 65.8 uVrms
+     - the bench's IBIAS source, outside the macro, adds 14.0 of
+       66.7 uVrms at tt; the macro's own share is 65.2 uVrms
      - model bench at tt
 
 Left open: dropout was run at tt, ss_cold and ff_hot only; the EN levels,
 the VREF kick and the dropout were not run under mismatch. The
-datasheet's curves (`make curves`) were drawn again on 2026-12-25 on the
-core with the mirror return, the histogram against the `make yield` summary
+datasheet's curves (`make curves`) were drawn again on 2026-12-26 on the
+core with M9 at L of 2 um, the histogram against the `make yield` summary
 of the same day, whose table and bounds repeat those of datasheet section 9.
-The main table of datasheet section 4 and its per-corner table now
-come from the sign-off run of .ci/run with the mirror return and from
-per-corner runs of the same day. Load regulation under
-mismatch at ff_rchigh reached 2.96 mV in one of 30 samples, against the
-3 mV that row load_regulation holds without mismatch.
+The main table of datasheet section 4 and its per-corner table come from
+the sign-off run of the same day and from per-corner runs. Load regulation
+under mismatch at ff_rchigh reached 2.24 mV at most in 30 samples, against
+the 3 mV that row load_regulation holds without mismatch.
 
 7 Revision 3 findings, the 20 mA variant
 ========================================

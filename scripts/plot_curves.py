@@ -261,7 +261,7 @@ def legend(axis, **options):
 
 def plot_loop(jobs):
     loads = {"100u": "0.1 mA", "2m": "2 mA"}
-    runs = [simulate("loop", corner, {"iload": ",".join(loads)}, jobs=jobs) for corner in ("tt", "ff_rchigh")]
+    runs = [simulate("loop", corner, {"iload": ",".join(loads)}, jobs=jobs) for corner in ("tt", "ff_hot")]
 
     figure, (magnitude, phase) = new_figure(2)
     for run in runs:

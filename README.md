@@ -38,7 +38,7 @@ Each block is a hand-written SPICE subcircuit under circuit/.
 | EN buffer | en_buffer.spice | NAND of EN and VIN_OK, buffers, and a transistor-level delay of the clamp release |
 | bias | bias.spice | IBIAS switch and NMOS diode, PBIAS and NCAS legs, power-down clamps |
 | stage 1 | stage1.spice | pfet_01v8_lvt pair 60/4 um with wells at the common source, 8 uA tail, cascoded NMOS mirror load |
-| stage 2 | stage2.spice | nfet_01v8_lvt common source with 80 kOhm degeneration, PMOS mirror 1:4 onto the gate, 8 uA sink, Rd 12 kOhm and Cd 29 pF (16 MIM units) to VIN |
+| stage 2 | stage2.spice | nfet_01v8_lvt common source of 10/2 um with 80 kOhm degeneration, PMOS mirror 1:4 onto the gate, 8 uA sink, Rd 12 kOhm and Cd 29 pF (16 MIM units) to VIN |
 | compensation | compensation.spice | Cc 24 pF (16 MIM units) and Rc about 12 kOhm, n1 tied to VOUT in power-down |
 | pass device | pass_device.spice | pfet_01v8 140/0.18 um in 28 fingers, estimated wire loads |
 | divider | divider.spice | two strings of 13 res_high_po units of 1.41/100 um, 1.35 pF across the upper half |
@@ -80,9 +80,8 @@ beside the schematics of the pass device, the divider, the undervoltage
 detector and the EN buffer (signoff prints "on the schematic" and names those
 four cells). The table gives the worst figure over the corners that each row
 names, read from spec/values.csv of `signoff run signoff/nevis_rail.toml` and
-`signoff run signoff/ea_core.toml`, run by .ci/run on a clean clone on
-2026-12-25 with the stage 1 mirror return of the design review record,
-section 6 (W1). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+`signoff run signoff/ea_core.toml`, run on 2026-12-26 after `make layout`
+with M9 at L of 2 um (design review record, section 6, W5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
 high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V, -20 C,
 ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and C). The
 output sigma at the other corners comes from `signoff sim
@@ -93,30 +92,32 @@ project's own are not in the specification but are held the same way.
 
 | Row | Limit | Worst figure | Where | Source |
 |---|---|---|---|---|
-| Output error, typical | at most 5 mV | 0.382 mV | tt | extracted core |
-| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 1.97 mV | ff_rchigh, 1.98 V | extracted core |
-| Load regulation, 0.1 to 2 mA | at most 3 mV | 1.24 mV | ff_rchigh | extracted core |
-| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 2.23 mV at tt; ss_cold 2.19, ff_hot 2.27, ss_rclow 2.18 and ff_rchigh 2.34 mV, the highest of the five | tt | extracted core |
-| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 55.3 deg | ff_rchigh, 2 mA | extracted core |
-| Wake-up to within 1 % of final, 1 mA into 1.2 kOhm | at most 10 us | 8.75 us | ss_cold | extracted core |
-| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -64.1 dB | ff_rchigh | extracted core |
-| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -50.4 dB | ff_rchigh | extracted core |
+| Output error, typical | at most 5 mV | 0.194 mV | tt | extracted core |
+| Output error, every corner, VIN 1.62 and 1.98 V | at most 10 mV | 1.22 mV | ff_rchigh, 1.98 V | extracted core |
+| Load regulation, 0.1 to 2 mA | at most 3 mV | 0.97 mV | ff_rchigh | extracted core |
+| Output sigma before trim, 1 mA, 30 mismatch samples | at most 4 mV | 1.92 mV at tt; ss_cold 1.87, ff_hot 1.93, ss_rclow 1.88 and ff_rchigh 1.91 mV, ff_hot the highest of the five | tt | extracted core |
+| Phase margin, Tian's method at the pass gate, 0.1 and 2 mA | at least 50 deg | 59.6 deg | ff_hot, 0.1 mA | extracted core |
+| Phase margin at ff with high R and C, 1.98 V, -20 C, 0.1 and 2 mA (project's own) | at least 50 deg | 59.5 deg | 2 mA | extracted core |
+| Wake-up to within 1 % of final, 1 mA into 1.2 kOhm | at most 10 us | 8.85 us | ss_cold | extracted core |
+| PSRR at 1 kHz, 2 mA, VIN 1.62 V | at most -45 dB | -66.6 dB | ff_rchigh | extracted core |
+| PSRR at 10 kHz, 2 mA, VIN 1.62 V (stretch) | at most -30 dB | -51.4 dB | ff_rchigh | extracted core |
 | Shutdown VIN current | at most 1 uA | 0.0116 uA | ff_hot | extracted core |
 | Quiescent current, worst of 0.1, 1 and 2 mA | at most 35 uA | 24.4 uA | tt, 0.1 mA | extracted core |
-| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 78.7 uVrms | ff_rchigh, 1 mA | extracted core |
-| Model against transistors, output error over the load sweep | at most 1 mV | 0.186 mV | ff_rchigh | model against extracted core |
-| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 12.8 deg | ss_rclow, 0.1 mA | extracted core |
-| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1413 V | ff_rchigh | extracted core |
-| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.2526 V | ff_rchigh | extracted core |
-| Lowest VOUT on a load step with 1 us edges (project's own) | at least 1.14 V | **missed**: 0.7831 V | ff_hot | extracted core |
-| Highest VOUT on a load step with 1 us edges (project's own) | at most 1.26 V | **missed**: 1.4905 V | ff_rchigh | extracted core |
-| VOUT peak to peak before each step edge and at the end, 10 us and 1 us edges (project's own) | at most 1 mV | 0.0023 mV | ff_rchigh, 10 us | extracted core |
-| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2028 V | ff_rchigh, 100 us | extracted core |
-| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2020 V | ff_rchigh, every pulse | extracted core |
-| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2020 V | ff_rchigh, every ramp | extracted core |
-| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, -20 C | extracted core |
+| Output noise, 100 Hz to 100 kHz, from .noise (stretch) | at most 150 uVrms | 77.5 uVrms | ff_rchigh, 1 mA | extracted core |
+| Model against transistors, output error over the load sweep | at most 1 mV | 0.124 mV | ff_rchigh | model against extracted core |
+| Lowest 180 + phase below crossover (project's own) | at least 0 deg | 12.7 deg | ss_rclow, 0.1 mA | extracted core |
+| Lowest 180 + phase below crossover at ss with low R and C, 1.98 V, 85 C, 0.1 mA (project's own) | at least 0 deg | 2.8 deg | 0.1 mA | extracted core |
+| Lowest VOUT on a load step with 10 us edges (project's own) | at least 1.14 V | 1.1429 V | ff_rchigh | extracted core |
+| Highest VOUT on a load step with 10 us edges (project's own) | at most 1.26 V | 1.2492 V | ff_rchigh | extracted core |
+| Lowest VOUT on a load step with 1 us edges (project's own) | at least 1.14 V | **missed**: 0.8130 V | ff_hot | extracted core |
+| Highest VOUT on a load step with 1 us edges (project's own) | at most 1.26 V | **missed**: 1.4706 V | ff_rchigh | extracted core |
+| VOUT peak to peak before each step edge and at the end, 10 us and 1 us edges (project's own) | at most 1 mV | 0.0006 mV | ff_rchigh, 10 us | extracted core |
+| Highest VOUT on a VIN ramp from 0 V with EN high, ramps of 1 us to 1 ms (project's own) | at most 1.26 V | 1.2019 V | ff_rchigh, 100 us | extracted core |
+| Highest VOUT after an EN low pulse of 20 ns to 5 us (project's own) | at most 1.26 V | 1.2012 V | ff_rchigh, every pulse | extracted core |
+| Highest VOUT on a VREF ramp from 0 to 0.6 V in 1 us to 1 ms, VIN up, EN high (project's own) | at most 1.26 V | 1.2012 V | ff_rchigh, every ramp | extracted core |
+| Rising trip of the undervoltage detector, -20 and 85 C (project's own) | at most 1.62 V | 1.508 V | ss_cold, both temperatures | extracted core |
 | Rising trip of the undervoltage detector, 30 mismatch samples (project's own) | at most 1.62 V | 1.523 V | tt, sample 18 | extracted core |
-| Model against transistors in each of 30 mismatch samples, the model built from that sample's own block runs (project's own) | at most 0.1 mV | 0.0254 mV | tt, sample 11 | model against extracted core |
+| Model against transistors in each of 30 mismatch samples, the model built from that sample's own block runs (project's own) | at most 0.1 mV | 0.0233 mV | tt, sample 2 | model against extracted core |
 | Gain of the core alone from FB to the gate at 1 kHz (project's own, signoff/ea_core.toml) | 20 to 32 dB | 25.39 to 26.10 dB | ff_hot, ss_cold | extracted core |
 
 The two load-step rows with 1 us edges are missed and stand in
@@ -126,25 +127,29 @@ held active waits for it.
 
 Figures recorded beside the rows, from the same runs:
 
-- Wake-up to within 1 % at 1 mA into 1.2 kOhm, against a target of 5 us: tt 7.56 us,
-  ss_cold 8.75 us, ff_hot 6.52 us, ss_rclow 7.13 us, ff_rchigh 7.86 us. The
-  target is reached at no corner; the 10 us row holds at every one.
+- Wake-up to within 1 % at 1 mA into 1.2 kOhm, against a target of 5 us: tt
+  7.67 us, ss_cold 8.85 us, ff_hot 6.64 us, ss_rclow 7.20 us, ff_rchigh
+  8.05 us. The target is reached at no corner; the 10 us row holds at every
+  one.
 - Settling of VOUT to within 1 % of its next level, timed from the start of
-  the edge, rising load then falling load: with 10 us edges 1.05 to 2.19 us
-  and 11.09 to 12.65 us; with 1 us edges 3.31 to 5.31 us and 3.25 to 4.39 us.
+  the edge, rising load then falling load: with 10 us edges 1.03 to 2.17 us
+  and 11.05 to 12.63 us; with 1 us edges 3.27 to 5.27 us and 3.23 to 4.43 us.
 - With 100 ns edges (`signoff sim signoff/nevis_rail.toml loadstep --corner
-  C --at tedge=100n`, run for each corner the same day) the loop does not
-  hold VOUT: it falls to between -0.76 V (ss_cold) and -0.96 V (ss_rclow)
-  and peaks at 1.56 V (ss_rclow) to 1.69 V (ff_rchigh). The bench's load is
+  tt,ss_cold,ff_hot,ss_rclow,ff_rchigh --at tedge=100n`, run the same day)
+  the loop does not hold VOUT: it falls to between -0.73 V (ss_cold) and
+  -0.96 V (ss_rclow) and peaks at 1.55 V (ss_rclow) to 1.67 V (ff_rchigh). The bench's load is
   an ideal current source, which keeps drawing 2 mA from the 100 pF load as
   VOUT passes through 0 V; a resistive or transistor load would stop near
   0 V. No row is set on 100 ns edges.
-- Line regulation at 1 mA over 1.62 to 1.98 V (`line`): 0.043 mV (ss_rclow)
-  to 0.201 mV (ff_rchigh), 0.064 mV at tt; the specification sets no row on
+- Line regulation at 1 mA over 1.62 to 1.98 V (`line`): 0.034 mV (ss_rclow)
+  to 0.136 mV (ff_rchigh), 0.051 mV at tt; the specification sets no row on
   it.
 
-The thinnest figures at the crossings of the ranges, from `make crossings`,
-are in the design review record, section 4. The datasheet, doc/datasheet.md,
+The thinnest figures at the crossings of the ranges, from `make crossings`
+and `make loop-crossings`, are in the design review record, section 4. The
+loop holds at least 58.2 deg of phase margin at all 72 crossings of tt, ss
+and ff with low, typical and high passives, both ends of supply and
+temperature, and 0.1 and 2 mA. The datasheet, doc/datasheet.md,
 gives the electrical characteristics at every corner, the curves, the
 power-down and wake-up sequence, application notes, the behaviour under
 abnormal conditions, and the error model with its Monte Carlo yield.
@@ -330,20 +335,24 @@ make sigma            # output sigma at tt over 100 samples of seeds 7 and 11
 make wire-resistance  # load bench with wire resistance at tt and ff_hot
 make curves           # the datasheet's curves into doc/img, after make yield
 make abnormal         # abnormal surroundings at tt, ss_cold and ff_hot
+make loop-crossings   # loop at every crossing of process, passives, supply and temperature
 ```
 
 `make test` signs off signoff/ea_core.toml, signoff/nevis_rail.toml and
 signoff/nevis_rail_20ma.toml in turn; .ci/run installs what it needs and
 calls it, and on a clean clone with an empty HOME on 2026-12-25 it took
 14 minutes on this machine's 8 cores and ended with ea_core SIGNOFF PASS and
-both regulators SIGNOFF OPEN, with only the rows of signoff/pending failing. `make yield`, `make sigma`,
-`make wire-resistance`, `make curves`, `make abnormal` and `make crossings`
-run outside CI, and their results are recorded in the datasheet and the
-design review record.
+both regulators SIGNOFF OPEN, with only the rows of signoff/pending failing.
+`make yield`, `make sigma`, `make wire-resistance`, `make curves`, `make
+abnormal`, `make crossings` and `make loop-crossings` run outside CI, and
+their results are recorded in the datasheet and the design review record.
 
 `make crossings` runs the load, loop, wake-up, load-step, VIN-ramp, EN-pulse
 and undervoltage benches with each of the four outer corners at the other end
-of the temperature and supply ranges from its own, outside CI. The open items
-are listed in signoff/pending, and the design review record is
-doc/design_review.rst. Each design failure met on the way has a note under
-doc/notes/.
+of the temperature and supply ranges from its own, outside CI. `make
+loop-crossings` runs the loop bench at every crossing of tt, ss and ff with
+low, typical and high passives, at both ends of supply and temperature, with
+the corners of bench/crossing_corners.toml added to a copy of the
+configuration. The open items are listed in signoff/pending, and the design
+review record is doc/design_review.rst. Each design failure met on the way
+has a note under doc/notes/.

@@ -1,9 +1,8 @@
 # Fast gate path not merged after four attempts
 
 Stage 2 stays class A. A 0.1 to 2 mA load step with 1 us edges still takes
-VOUT to 0.951 V and 1.391 V at tt on the extracted core with the stage 1
-mirror return (0.981 V and 1.392 V before it; `signoff run
-signoff/nevis_rail.toml` by .ci/run on a clean clone, 2026-12-25), so rows
+VOUT to 0.966 V and 1.384 V at tt on the extracted core with M9 at L of 2 um
+(`signoff run signoff/nevis_rail.toml`, 2026-12-26), so rows
 load_step_min_1us and load_step_peak_1us stay on the pending list. Four
 structures were simulated on the schematic, on a working copy of stage 2 that
 was not committed. Each figure below is from `signoff sim
