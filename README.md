@@ -81,7 +81,8 @@ detector and the EN buffer (signoff prints "on the schematic" and names those
 four cells). The table gives the worst figure over the corners that each row
 names, read from spec/values.csv of `signoff run signoff/nevis_rail.toml` and
 `signoff run signoff/ea_core.toml`, run on 2026-12-26 after `make layout`
-with M9 at L of 2 um (design review record, section 6, W5). The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
+with M9 at L of 2 um (design review record, section 6, W5); .ci/run on a
+clean clone the same day printed the same figures. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C,
 high R and C), ff_hot (1.98 V, 85 C, low R and C), ss_rclow (1.62 V, -20 C,
 ss with low R and C) and ff_rchigh (1.98 V, 85 C, ff with high R and C). The
 output sigma at the other corners comes from `signoff sim
@@ -340,8 +341,8 @@ make loop-crossings   # loop at every crossing of process, passives, supply and 
 
 `make test` signs off signoff/ea_core.toml, signoff/nevis_rail.toml and
 signoff/nevis_rail_20ma.toml in turn; .ci/run installs what it needs and
-calls it, and on a clean clone with an empty HOME on 2026-12-25 it took
-14 minutes on this machine's 8 cores and ended with ea_core SIGNOFF PASS and
+calls it, and on a clean clone with an empty HOME on 2026-12-26 it took
+20 minutes on this machine's 8 cores and ended with ea_core SIGNOFF PASS and
 both regulators SIGNOFF OPEN, with only the rows of signoff/pending failing.
 `make yield`, `make sigma`, `make wire-resistance`, `make curves`, `make
 abnormal`, `make crossings` and `make loop-crossings` run outside CI, and

@@ -112,7 +112,8 @@ extraction of its layout, wire capacitance included, beside the schematics of
 the pass device, the divider, the undervoltage detector and the EN buffer. The
 run is `signoff run signoff/nevis_rail.toml` made on 2026-12-26 with M9 at
 L of 2 um (section 1), SIGNOFF OPEN with the pending items of section 10, and
-the figures are read from its spec/values.csv. The corners are listed below.
+the figures are read from its spec/values.csv. .ci/run on a clean clone the
+same day printed the same figures. The corners are listed below.
 
 | Corner | Process | VIN | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
